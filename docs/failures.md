@@ -1,0 +1,97 @@
+# Design failures
+
+Each failure met while building shrsr9, in a few lines: what failed, the cause, the fix. Runs
+named here are in the datasheet's run table or in the README's results.
+
+## First cut (transistors, typical corner)
+
+### srr_osc, srr_bank, srr_tail, srr_ia, srr_bias
+- **Multi-finger devices.** nf > 1 gave wrong currents: the DAC's bit weights came out 1, 2,
+  3, 3, 16 units. Cause: the kit's models in ngspice pick parameter sets for multi-finger
+  devices inconsistently. Fix: nf = 1 everywhere; ratios from separate unit instances.
+- **Width-ratio mirrors.** An IA replica of W=2 against W=64 gave 178 uA instead of 80; a
+  W=4 PMOS copying a W=2 diode gave 1.4 times instead of 2. Cause: narrow and wide devices
+  differ in the kit's models. Fix: copy identical units.
+- **IA at L=0.15.** Its current ranged 93 to 181 uA over corners. Cause: drain-induced
+  barrier lowering, the drain at the tank's common mode and the replica's at its own VGS.
+  Fix: units of L=0.3.
+- **Bank keepers.** Long NMOS keepers (L=20) cut the LSB to 30 % of its weight (8.3 MHz
+  steps), and W=0.42 L=20 had no model at ss. Cause: the keepers' channel capacitance on the
+  middle nodes. Fix: gated diode-connected PMOS pull-ups, scaled per bit.
+- **Fixed MIM capacitor.** The whole tank moved +-7 % over corners (fmin 911 MHz at ff_hot,
+  fmax 925 MHz at ss_cold). Cause: the MIM's area term varies about +-11.5 %. Fix: the fixed
+  part is LVT NMOS gate capacitance, which moves under 5 %.
+- **Bank frame in osc.sp.** The bank stayed at code 0 (991 MHz) in the transient. Cause:
+  ngspice read `k[pwl]` in `alter @vb$&k[pwl]` as an index. Fix: each alter written out with
+  scalar vectors; the bench prints the S1 and S2 oscillation frequencies as a guard.
+- **Fixed-current S2 leg.** tau(f2)/tau(f1) was 1.20 at ss_cold. Cause: the gm step follows
+  the share of tail current, not its absolute value. Fix: sub-legs that follow c4 and c5.
+- **Amplitude.** 213 mV at tt with a 4 um NMOS pair trimmed to 110 uA. Cause: the amplitude
+  ends near 0.75 (4/pi) I_tail R_p. Fix: a 2 um pair, trimmed near 180 uA.
+- **Seed at quench release.** A 7 mV differential seed at each sample start, above the 5 mV
+  start of the tau fit. Cause: the rf shunt's turn-off charge went into rf_in and the IA
+  carried it into tank_p (a dummy on tank_n alone did not cure it). Fix: the quench switch
+  opens about 10 ns after the shunt; the seed is under 0.3 mV.
+- **Quench at ss_cold.** The quenched tank was 2 kohm and the decay with the tone 70 dB.
+  Cause: the switch's gate drive is the quench common mode, 0.94 V at ss_cold. Fix: an LVT
+  PMOS W=160 L=0.35 with an LVT NMOS: 39 / 114 / 29 ohm at tt / ss_cold / ff_hot.
+- **Tone residual in quench.** 75 dB decay with the tone. Cause: a 40 um rf shunt with
+  178 uA of IA current let too much drive through. Fix: an 80 um shunt and 80 uA: the AC
+  residual fell from 29 uV to 3 uV.
+- **vrst sag.** 84 mV on a 10 pF reset. Cause: a 1.1 uA follower in deep weak inversion. Fix:
+  2.1 uA, a wider follower and a 1.9 pF MIM: 49 mV.
+
+### srr_det
+- **Tail-limited detector.** The source drive collapsed to 15 mV for 150 mV in, and I_clamp
+  reached only 0.26 uA. Cause: a tail in triode puts half of its 265 fF channel on its drain.
+  Fix: the limit moved out of the pair's sources.
+- **Pair straight on a common-gate clamp (gate on nb).** No upper bound on the current (0.75 to
+  2.55 uA from 250 to 600 mV). Cause: the source-driven pair conducts backwards and pumps the
+  clamp's source below VSS. Fix: pair drains on a PMOS diode; the clamp is a PMOS current source
+  in the mirror output's source.
+- **NMOS limiter below the copy.** Soft: only 0.6 uA of the 1.38 uA limit was reached. Cause:
+  the limiter sat in moderate inversion and needed about 0.2 V that the copy could not give
+  with h >= 0.25 V. Fix: the clamp on the PMOS side, where there is headroom.
+- **Weak source drive with a W=2 L=1 pair.** The gate kept only 0.56 of the swing and the
+  clamp was soft at 300 mV. Cause: about 16 fF on the gate node. Fix: a W=1 L=0.5 pair, 20 fF
+  couplings, and a strong-inversion PMOS copy with a wide clamp device.
+
+### srr_cmp
+- **Slow turn-on.** The preamp was not on 100 ns after en. Cause: 2 uA slewing the 400 fF
+  pbias node. Fix: a 10 uA bias leg.
+- **Low preamp gain.** 7.6 with W=24 L=2.5 (moderate inversion), then 6.2 with a 0.8 V load
+  drop. Cause: 0.8 V on the load left 0.15 V of Vsd, and ro fell to the load resistance; a
+  resistor load low enough for 0.25 V inputs cannot give 15 in one stage. Fix: two stages
+  (90 kohm, then 175 kohm), gain 33 at tt.
+
+### srr_seq and its views
+- **All d_cosim outputs sat at 0 with en high from t = 0.** Cause: Verilog flip-flops start
+  at x and no reset edge ever came. Fix: the wrapper rtl/srr_seq_cosim.sv gives a 0.1 to 1 ns
+  reset pulse at power-up, and the frame end is decoded as u >= 39 so that any upset state
+  recovers within two frames.
+- **A d_cosim model path with an environment variable was neither expanded nor kept in its
+  case, and a missing .vvp hangs ngspice rather than failing.** Fix: a path relative to the
+  project root; decks run there (or `cd` there before the first analysis), and `make cosim`
+  builds the model first.
+- **The first power run of the synthesised logic was projected at over 70 minutes.** Cause:
+  a 20 ps maximum step on 168 cells. Fix: a 1 ns maximum step (0.65 % from a 100 ps run) and
+  KLU.
+- **`>` inside an ngspice `let` is a redirect** and wrote stray files. Fix: `gt` and `lt`.
+- **The power bench's frame window was one clock early.** Cause: the third clock edge was
+  counted overall, not after en rose. Fix: count from the edge after en.
+- **Yosys `check -assert` failed on the kit cells.** Cause: no port directions. Fix:
+  `read_liberty -lib` first.
+
+### Receiver benches (rx500, rx250)
+- **"Timestep too small" at a d_cosim output event.** The rx500 transient stopped at
+  3.925 us (the compare phase of the second frame) with a time step of 2.5e-23 s, in four runs
+  with different trims, with KLU or Sparse, with minbreak = 1 ps, and with a 100 ohm resistor
+  in series with en. Cause: an event of the d_cosim view falls a rounding error after an
+  analog time point (the co-simulator's time is whole picoseconds); ngspice then asks for a
+  step below its minimum. Fix: d_cosim's delay 250 ps and the output ramps 150 ps (the run
+  then passed the point and decoded); as a guard, a run that still stops this way is
+  simulated once more with a 19 ps maximum step, and says so.
+- **The receiver transient takes 15 to 20 minutes.** Cause: a 20 ps maximum step over
+  6.3 us on about 400 devices and 254 MIM units. Fix so far: KLU (15 % faster) and the
+  logic's power run on one frame with a 1 ns step; the budget of 20 minutes a corner is met
+  only just (README: run times).
