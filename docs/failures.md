@@ -41,6 +41,14 @@ named here are in the datasheet's run table or in the README's results.
 - **vrst sag.** 84 mV on a 10 pF reset. Cause: a 1.1 uA follower in deep weak inversion. Fix:
   2.1 uA, a wider follower and a 1.9 pF MIM: 49 mV.
 
+- **No tail code at ff_hot once the real detectors loaded the tank.** The trim stopped with
+  "no tail code gives the target growth (tail code 63)" in the bank, osc and rx500 runs at
+  ff_hot (signoff run, 2026-12-20). Cause: the two detectors' AC coupling adds about 30 uS to
+  the tank, about 17 codes of the first DAC (I_base 84 uA, I_lsb 3.4 uA); the range had been
+  set with 30 fF detector stubs. Fix: I_base 110 uA and I_lsb 5.2 uA; the bank bench's trim
+  (signoff sim, 500 kb/s) then finds tail codes 7 / 23 / 56 at ss_cold / tt / ff_hot, 7 to
+  spare at each end. I_lsb is now 2.3 % of the tt tail against the plan's 1.5 %.
+
 ### srr_det
 - **Tail-limited detector.** The source drive collapsed to 15 mV for 150 mV in, and I_clamp
   reached only 0.26 uA. Cause: a tail in triode puts half of its 265 fF channel on its drain.
