@@ -16,7 +16,9 @@
 # 250 kb/s also a held difference of the wrong sign), diff_mv for each data bit (held difference
 # with the sign that decides the bit right: h2 - h1 for a 0, h1 - h2 for a 1; negative is wrong),
 # power_mw (average supply power over the data frames, ibias and the logic included), energy_nj
-# (500 kb/s), and the run's time. Exits 1 with a message when a simulation or a measure fails.
+# (500 kb/s), settle_pct (500 kb/s: the supply current early in the first data frame's f1
+# sample against the second's, in percent), and the run's time. Exits 1 with a message when a
+# simulation or a measure fails.
 
 set rate_kbps [lindex $argv 0]
 if {$rate_kbps ni {500 250}} {

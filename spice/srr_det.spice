@@ -12,7 +12,7 @@
 * The quiescent I_q is set by the pair's gate bias, an LVT replica fed from nb:
 * I_q = 0.37 uA at tt (I_clamp / I_q = 3.6; 3.0 at ff_hot, 4.5 at ss_cold).
 *   held difference between the two detectors = (I_clamp - I_q) dTTO / C_h
-* C_h = 2.47 pF MIM (+ junctions, + the lead's 20 fF): I_clamp x 800 ns / C_h = 0.42 V at tt,
+* C_h = 2.47 pF MIM (+ junctions, + srr_front's 20 fF wire-load estimate): I_clamp x 800 ns / C_h = 0.42 V at tt,
 *   0.47 V at cap low: h stays >= 0.23 V from vrst = 0.7 V only if the tank oscillates the
 *   whole sample (worst case; open: see the report).
 * x2 = 1 adds the spare cap (equal size) for 250 kb/s; x2 = 0 keeps the spare on vrst.
@@ -27,7 +27,7 @@
 *   en           1 = integrate (discharge h), 0 = hold
 *   rst          1 = reset h to vrst (keep en = 0 while resetting)
 *   x2           1 = spare hold cap on h (250 kb/s), 0 = spare cap held on vrst
-*   h            hold node (to srr_cmp; the lead's 20 fF wire-load estimate sits in srr_front)
+*   h            hold node (to srr_cmp; the 20 fF wire-load estimate sits in srr_front)
 *   nb           bias gate: diode nfet_01v8 W=4 L=2 at 10 uA (from srr_bias)
 *   vrst         reset level, about 0.7 V (from srr_bias)
 .subckt srr_det VDD VSS tank_p tank_n en rst x2 h nb vrst

@@ -35,7 +35,52 @@ listed in signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the whole sign-off run (`make test`, i.e. `signoff run signoff/shrsr9.toml`) of
+2026-12-20 on this machine, all on the schematic with marked wire-load estimates (no block is
+drawn yet, so the "extracted core" rows are judged on the schematic); its table is
+build/signoff/shrsr9/spec/table.md. The verdict is SIGNOFF OPEN: the two rows that fail are on
+signoff/pending, with the plan's budgets not met yet and the parts not built yet.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| decode_01_500k: pattern 01 at -60 dBm, 500 kb/s, errors (transistors) | 0 | 0 | 0 | 0 | met |
+| decode_01_500k_typical (the project's own acceptance row) | 0 | 0 | | | met |
+| decode_bit_250k: one bit 0 at 250 kb/s, errors (transistors) | 0 | 0 | | | met |
+| power_250k: average supply power at 250 kb/s, logic included | <= 1.2 mW | 0.493 mW | | | met |
+| buildup_tau: tau at 500 kb/s, f1 / f2 sample (osc, tto.tcl) | 70 to 150 ns | 76.9 / 89.2 | 105.6 / 110.3 | 59.6 / 65.6 | missed at ff_hot (pending) |
+| held_difference: bit 0 / bit 1 (rx500 diff_mv) | >= 30 mV | 52.1 / 52.3 | 44.0 / 61.3 | 42.4 / 30.5 | met |
+| quench_decay: no tone / -60 dBm tone (osc decay_db) | >= 80 dB | 86.7 / 86.4 | 90.7 / 88.1 | 80.9 / 82.1 | met |
+| bank_low: lowest frequency of 128 codes | <= 902 MHz | 858.1 | 838.8 | 882.3 | met |
+| bank_high: highest frequency | >= 928 MHz | 985.1 | 994.4 | 986.3 | met |
+| bank_step: largest step in 902 to 928 MHz | <= 1.5 MHz | 1.03 | 1.29 | 0.81 | met |
+| comparator_offset: mean -/+ 3 sigma, 50 mismatch samples | +-10 mV | -6.3 / +5.4 | | | met |
+| model_agreement (model) | <= 20 % | | | | not built (pending) |
+| sensitivity_250k (stretch, model) | <= -80 dBm | | | | not built |
+| energy_500k (stretch) | <= 1.2 nJ/b | 1.05 | | | met |
+
+Other figures of the same run: the trim's codes f1 / f2 / tail were 68 / 59 / 23 at tt,
+60 / 53 / 7 at ss_cold and 88 / 77 / 56 at ff_hot (500 kb/s), 67 / 59 / 16 at tt at 250 kb/s;
+tau_ac_ns (small-signal, f1 / f2) 97.0 / 94.0, 107.3 / 109.1, 99.3 / 84.0; amp_mv 373.7,
+244.8, 360.2; the dTTO of a -60 dBm tone at f1 between the f1 and f2 samples 173, 181,
+133 ns; power at 500 kb/s 0.526, 0.333, 0.758 mW (logic 0.020, 0.016, 0.027 mW); energy
+1.05 nJ/b at tt; the supply current early in the first data frame's f1 sample is within
+0.09 % (tt), 0.24 % (ss_cold), 0.04 % (ff_hot) of the second's (settle_pct: the bias has
+settled within the first frame after en rises from the off state).
+
+Run times in that run (eight runs at once on eight cores): osc 727 / 733 / 739 s, bank 22 /
+27 / 32 s, rx500 1210 / 1193 / 1221 s (tt / ss_cold / ff_hot), rx250 1619 s (tt), cmp 438 s
+wall for 50 samples. The whole run took 27.0 min wall and 123 min of CPU, against the budgets
+of 60 min on 8 cores and 150 min of CPU (DR10); rx500 is 1 to 2 % over its 20 min at tt and
+ff_hot (pending: rx500_time). The CI run's own time is printed at its end.
+
+## What is pending
+
+signoff/pending holds, one row each: the specification's rows that fail (key
+`shrsr9:spec:ROW`, with the best figure), the plan's budgets not met yet, and the parts of the
+specification not built yet (keys with no colon: layouts, the model, the sequencer's bench and
+flow, the datasheet, the detector-offset mismatch run). `make test` and CI print it. docs/review.md
+gives, for each finding of the plan's design review, the run that answers it; docs/failures.md
+the design failures met on the way.
 
 ## Use
 

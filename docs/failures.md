@@ -49,6 +49,17 @@ named here are in the datasheet's run table or in the README's results.
   (signoff sim, 500 kb/s) then finds tail codes 7 / 23 / 56 at ss_cold / tt / ff_hot, 7 to
   spare at each end. I_lsb is now 2.3 % of the tt tail against the plan's 1.5 %.
 
+- **tau from the transient shorter than tau from the trim's AC (open).** osc at tt: tau_ns
+  76.9 / 89.2 ns at f1 / f2 against tau_ac_ns 97.0 / 94.0 (signoff run, 2026-12-20); at
+  ff_hot 59.6 against 99.3, which also misses the build-up row. At a constant sample bias
+  (no quench) an earlier design grew at 96.0 ns against 95.7 from AC, and a 5 ps step moved
+  tau by 0.2 %, so neither the AC method nor the time step explains it. Diagnostic run
+  (osc deck at tt with a kicked second frame in place of the tone, standalone): S1 of the
+  first frame 76.9 ns, S1 of the second frame 82.0 ns, S2 89.2 ns in both. The first sample
+  after the operating point is fastest, and f1 samples are faster than f2 samples by more
+  than the trim predicts. Cause not found yet; the next runs look at the tail and bias
+  nodes across the sample start. Recorded attempts on this item: the diagnostic above only.
+
 ### srr_det
 - **Tail-limited detector.** The source drive collapsed to 15 mV for 150 mV in, and I_clamp
   reached only 0.26 uA. Cause: a tail in triode puts half of its 265 fF channel on its drain.
