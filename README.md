@@ -71,7 +71,8 @@ Run times in that run (eight runs at once on eight cores): osc 727 / 733 / 739 s
 27 / 32 s, rx500 1210 / 1193 / 1221 s (tt / ss_cold / ff_hot), rx250 1619 s (tt), cmp 438 s
 wall for 50 samples. The whole run took 27.0 min wall and 123 min of CPU, against the budgets
 of 60 min on 8 cores and 150 min of CPU (DR10); rx500 is 1 to 2 % over its 20 min at tt and
-ff_hot (pending: rx500_time). The CI run's own time is printed at its end.
+ff_hot (pending: rx500_time). The clean-clone CI run (`.ci/run`, 2026-12-20) gave the same
+figures and took 1542 s in all: rx500 1057 / 1104 / 1081 s, rx250 1537 s.
 
 ## What is pending
 
