@@ -18,7 +18,7 @@ are those of the run recorded in the README's results table.
 | DR7 | unequal, overlapping detector resets | srr_seq resets both detectors together in Q1 (det_rst) and both hold to the compare; rx500's pattern 01 puts a 1 after a 0 (and frame 0 sends a 1 before the 0) | rx500 errors 0 at tt, ss_cold and ff_hot, bit 1 after bit 0 and bit 0 after a 1 (signoff run) | answered on the schematic |
 | DR8 | a rate change mid-use | srr_seq registers rate and codes at frame starts and gives no valid in the first frame after en or a rate change; the spare hold cap sits on vrst when unused (srr_det) | rtl/srr_seq_tb.sv (make seq-tb): 12 passed, 0 failed, with rate and en toggled mid-frame; the sequencer's signoff bench is not built yet (pending) | answered in the RTL; its signoff bench pending |
 | DR9 | bank spread over corners | bank at every corner: fmin_mhz, fmax_mhz, step_mhz | fmin / fmax / step: 858.1 / 985.1 / 1.03 tt, 838.8 / 994.4 / 1.29 ss_cold, 882.3 / 986.3 / 0.81 ff_hot (signoff run) | met at every corner on the schematic; the extracted bank is not built yet |
-| DR10 | simulation time | rx benches start with the bias settled, set minutes, print run_s; the README records each bench's time | whole run 27.0 min wall, 123 min CPU; rx500 1193 to 1221 s a corner (signoff run); 25.7 min and rx500 1057 to 1104 s in the clean-clone CI run | whole-run budgets met; rx500 within 20 min in one run and 1 to 2 % over in the other (pending: rx500_time) |
+| DR10 | simulation time | rx benches set minutes and print run_s (they now start from the off state: second review, case 1, at no extra simulated time, the first frame being due anyway); KLU; the logic's power run is one frame at a 1 ns step; the README records each bench's time | whole run 27.0 min wall, 123 min CPU; rx500 1193 to 1221 s a corner (signoff run); 25.7 min and rx500 1057 to 1104 s in the clean-clone CI run | whole-run budgets met; rx500 within 20 min in one run and 1 to 2 % over in the other (pending: rx500_time) |
 | DR11 | comparator input pair at ss_cold | pfet_01v8_lvt two-stage preamp, gain 33 at tt (cmp.sp); cmp row with 50 mismatch samples | cmp offset mean -/+ 3 sigma: -6.3 / +5.4 mV over 50 samples (signoff run); preamp gain 33 at tt, 50 at ss_cold (cmp.sp, standalone) | met (3 sigma about 5.8 mV, under the 7.5 mV aim) |
 | DR12 | rx250 decoded the symbol the bias favours | rx250 sends a bit 0 and counts a held difference of the wrong sign as an error | rx250 at tt: data 0, no extra valid, held difference +110.8 mV with the right sign, errors 0 (signoff run) | answered |
 | DR13 | tail current at 250 kb/s | power_250k row (rx250 power_mw) | rx250 power_mw 0.493 at tt (signoff run); the trimmed tail is near 230 uA at tt, not the plan's 105 uA, because the amplitude asks for it (docs/failures.md) | row met; the plan's power table is exceeded (0.53 mW at 500 kb/s against 0.38) |
