@@ -274,6 +274,15 @@ foreach r $rows {
     if {$hi && !$prev} { lappend edges $t }
     set prev $hi
 }
+# a valid pulse before the first frame or after the last is an extra one
+set outside 0
+foreach e $edges {
+    if {$e < $t0 || $e >= $t0 + $nframes * $tframe} { incr outside }
+}
+if {$outside} {
+    incr errors $outside
+    puts "$outside valid pulses outside the frames"
+}
 for {set k 0} {$k < $nframes} {incr k} {
     set ta [expr {$t0 + $k * $tframe}]
     set tb [expr {$ta + $tframe}]
