@@ -14,7 +14,7 @@
 *   held difference between the two detectors = (I_clamp - I_q) dTTO / C_h
 * C_h = 2.47 pF MIM (+ junctions, + srr_front's 20 fF wire-load estimate): I_clamp x 800 ns / C_h = 0.42 V at tt,
 *   0.47 V at cap low: h stays >= 0.23 V from vrst = 0.7 V only if the tank oscillates the
-*   whole sample (worst case; open: see the report).
+*   whole sample (worst case; open: listed in signoff/pending as hold_range).
 * x2 = 1 adds the spare cap (equal size) for 250 kb/s; x2 = 0 keeps the spare on vrst.
 * rst = 1 resets h (and the spare through the x2 switch when it is in use) to vrst.
 * Supply (tt): 3.6 uA quiescent (replica 1.4, clamp reference 1.3, pair and its copy 0.7),
