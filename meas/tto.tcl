@@ -18,7 +18,7 @@
 # Use as a program:
 #   tclsh meas/tto.tcl FILE (tau|tto|both) T0 T1 [(tau|tto|both) T0 T1 ...]
 # FILE is ngspice wrdata output (first column time in s, second value in V; further columns
-# are ignored); a relative FILE is looked for in the current folder, then in $SIGNOFF_DIR.
+# are ignored); a relative FILE is read from $SIGNOFF_DIR alone, never the current folder.
 # Prints `tau_ns = X` and/or `tto_ns = X` for each window, in order; when exactly two tto
 # windows are given it also prints `dtto_ns = X` (second minus first). Any error exits 1
 # with a message on stderr. Use as a library: `source meas/tto.tcl` (the procedures live in
@@ -223,7 +223,11 @@ proc tto::main {argv} {
         error "usage: tclsh meas/tto.tcl FILE (tau|tto|both) T0 T1 \[(tau|tto|both) T0 T1 ...\]"
     }
     set file [lindex $argv 0]
-    if {![file exists $file] && [info exists ::env(SIGNOFF_DIR)] && [file pathtype $file] eq "relative"} {
+    # a relative name is the run folder's only, never the current folder's (a hand run's file)
+    if {[file pathtype $file] eq "relative"} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            error "tto: '$file' is relative and SIGNOFF_DIR is not set: give the run folder's path"
+        }
         set file [file join $::env(SIGNOFF_DIR) $file]
     }
     lassign [read_wave $file] ts vs

@@ -77,10 +77,59 @@ test missing-file {a missing file is an error} -body {
     run_tto [file join $cases no_such_file.dat] tau {*}$S1
 } -returnCodes error -match glob -result {*cannot read*}
 
-test program-exit {the program exits 1 with a message on an error} -body {
+test program-exit {the program's exit status is 1 on an error, not only its message} -body {
     set rc [catch {exec [info nameofexecutable] [file join $root meas tto.tcl] \
         [file join $cases driven_subcritical.dat] tau {*}$S1} msg opts]
-    list $rc [string match *forced* $msg]
+    set code [dict get $opts -errorcode]
+    list $rc [lrange $code 0 0] [lindex $code end] [string match *forced* $msg]
+} -result {1 CHILDSTATUS 1 1}
+
+# a file of the same name in the current folder (a hand run's) must never be read
+proc in_folder {cwd sdir args} {
+    set keep [pwd]
+    set had [info exists ::env(SIGNOFF_DIR)]
+    if {$had} { set old $::env(SIGNOFF_DIR) }
+    cd $cwd
+    if {$sdir eq ""} { unset -nocomplain ::env(SIGNOFF_DIR) } else { set ::env(SIGNOFF_DIR) $sdir }
+    set rc [catch {tto::main $args} res]
+    cd $keep
+    if {$had} { set ::env(SIGNOFF_DIR) $old } else { unset -nocomplain ::env(SIGNOFF_DIR) }
+    return [list $rc $res]
+}
+
+test run-folder-only {a relative file is read from SIGNOFF_DIR, not from the current folder} -setup {
+    set cwd [makeDirectory hand_run]
+    set run [makeDirectory run_folder]
+    file copy -force $f1 [file join $cwd osc_tank.dat]
+    file copy -force $f2 [file join $run osc_tank.dat]
+} -body {
+    lassign [in_folder $cwd $run osc_tank.dat tau {*}$S1] rc lines
+    list $rc [near [figure $lines tau_ns] 90 2.7]
+} -cleanup {
+    removeDirectory hand_run
+    removeDirectory run_folder
+} -result {0 1}
+
+test run-folder-missing {with no file in the run folder, the current folder's is not read} -setup {
+    set cwd [makeDirectory hand_run]
+    set run [makeDirectory run_folder]
+    file copy -force $f1 [file join $cwd osc_tank.dat]
+} -body {
+    lassign [in_folder $cwd $run osc_tank.dat tau {*}$S1] rc msg
+    list $rc [string match *cannot\ read* $msg]
+} -cleanup {
+    removeDirectory hand_run
+    removeDirectory run_folder
+} -result {1 1}
+
+test run-folder-unset {a relative file with no SIGNOFF_DIR is an error} -setup {
+    set cwd [makeDirectory hand_run]
+    file copy -force $f1 [file join $cwd osc_tank.dat]
+} -body {
+    lassign [in_folder $cwd "" osc_tank.dat tau {*}$S1] rc msg
+    list $rc [string match *SIGNOFF_DIR* $msg]
+} -cleanup {
+    removeDirectory hand_run
 } -result {1 1}
 
 test program-prints {the program prints name = number lines} -body {
