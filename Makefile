@@ -5,7 +5,7 @@ BENCH  ?= osc
 CORNER ?= tt
 TCLSH  ?= tclsh
 
-.PHONY: all demo sim test tcltest signoff pending cases logic clean
+.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch
 
 all: logic
 
@@ -22,6 +22,19 @@ demo: logic
 # one bench at one corner while designing
 sim: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: the short benches of each block at the crossings of the specified ranges, and the
+# trim with 0.5 and 1 ohm of tank metal at each tank node (bank bench, three corners)
+CROSSINGS := x_tt_cold_hv,x_ss_cold_hv,x_ff_cold_hv,x_ff_hot_lv,x_tt_cold_lv,x_ss_rc_low,x_ff_rc_high
+crossings: logic
+	signoff sim signoff/crossings.toml bank det cmp --corner $(CROSSINGS) --samples 0 -j 6 \
+	  --out build/crossings
+	signoff sim signoff/metal.toml bank --corner tt,ss_cold,ff_hot -D ohm=0.5 -j 3 --out build/metal_0p5
+	signoff sim signoff/metal.toml bank --corner tt,ss_cold,ff_hot -D ohm=1 -j 3 --out build/metal_1
+
+# outside CI: rx500 at tt with 5 fixed mismatch seeds
+mismatch: logic
+	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
 cases:

@@ -1,24 +1,6 @@
-# rx.tcl: the receiver benches rx500 and rx250, run by signoff as command benches.
-#
-#   tclsh benches/rx.tcl 500|250
-#
-# Three simulations on the netlist being judged ($SIGNOFF_HEADER: the corner's models;
-# $SIGNOFF_NETLIST: the blocks), each a deck written into $SIGNOFF_DIR:
-#   1. trim (DR6): srr_front with the board, benches/trim.ctl searches f1_code, f2_code and
-#      tail_code by small-signal AC; no code found is an error.
-#   2. the receiver: shrsr9 with srr_seq in d_cosim (Icarus), the board, a 50 ohm source at
-#      -60 dBm available (632 uV open-circuit peak), bits sent as BFSK tones aligned to the frames.
-#      500 kb/s: frame 0 carries a 1 (no valid is due: the first frame after en), then the
-#      pattern 01. 250 kb/s: frame 0 carries a 1, then one bit 0 (the harder symbol, DR12).
-#   3. the synthesised srr_seq alone at transistor level with the same clock, codes and rate,
-#      for the logic's share of the supply current.
-# Prints, as `name = number`: the codes found, errors (wrong data, missing or extra valid; at
-# 250 kb/s also a held difference of the wrong sign), diff_mv for each data bit (held difference
-# with the sign that decides the bit right: h2 - h1 for a 0, h1 - h2 for a 1; negative is wrong),
-# power_mw (average supply power over the data frames, ibias and the logic included), energy_nj
-# (500 kb/s), settle_pct (500 kb/s: the supply current early in the first data frame's f1
-# sample against the second's, in percent), and the run's time. Exits 1 with a message when a
-# simulation or a measure fails.
+# rx.tcl: the receiver benches rx500 and rx250 (signoff command benches)
+# 500 kb/s: frame 0 a 1 (no valid due), then 0 and 1. 250 kb/s: frame 0 a 0, then a 1, so that
+# data must leave its reset value; a held difference of the wrong sign counts as an error (DR12).
 
 set rate_kbps [lindex $argv 0]
 if {$rate_kbps ni {500 250}} {
@@ -53,13 +35,15 @@ set tclk 50e-9
 set tframe [expr {40 * $N * $tclk}]
 set ten 40e-9
 set t0 175e-9
-set bits [expr {$rate_kbps == 500 ? {1 0 1} : {1 0}}]
+set bits [expr {$rate_kbps == 500 ? {1 0 1} : {0 1}}]
 set nframes [llength $bits]
 set tstop [expr {$t0 + $nframes * $tframe + 2 * $tclk}]
 set f1 911e6
 set f2 919e6
 set amp 632.5e-6        ;# V, open-circuit peak of a 50 ohm source with -60 dBm available
 set started [clock milliseconds]
+
+source [file join [file dirname [info script]] ngspice_log.tcl]
 
 proc fail {msg} {
     puts stderr "rx: $msg"
@@ -82,15 +66,11 @@ proc ngspice {name {soft 0}} {
     set rc [catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck' -o '$log'" 2>@1} out]
     set text ""
     if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    set bad {}
     foreach line [split $text \n] {
-        # the trim's own budget check (tau at f2 within 10 % of tau at f1, DR1) is reported, not
-        # fatal: the osc bench judges tau at both samples
-        if {[string match "trim: CHECK*" $line]} { puts [string map {= :} $line]; continue }
-        foreach pat {{*error*} {*Timestep too small*} {*simulation(s) aborted*} {*failed*}} {
-            if {[string match -nocase $pat $line]} { lappend bad [string trim $line]; break }
-        }
+        # the trim's own budget check is reported, not fatal: the osc bench judges tau
+        if {[string match "trim: CHECK*" $line]} { puts [string map {= :} $line] }
     }
+    set bad [nglog::failures $text]
     if {$rc || [llength $bad]} {
         if {![llength $bad]} { set bad [list [string range $out 0 300]] }
         set msg "ngspice on $name.sp: [join [lrange $bad 0 4] {; }] (see $log)"
@@ -163,6 +143,8 @@ puts "f1_code = $f1_code"
 puts "f2_code = $f2_code"
 puts "tail_code = $tail_code"
 foreach t $tau_ac { puts "tau_ac_ns = $t" }
+# the trim's AC balance tau(f2)/tau(f1) at 250 kb/s (own row tau_balance_250k)
+if {$rate_kbps == 250} { puts "tau_ratio = [need $trim tau_ratio]" }
 
 # ---- 2. the receiver -----------------------------------------------------------------------
 # the tone: frame k carries bit k (0: f1, 1: f2); tones change in the quench at a frame start
@@ -303,15 +285,26 @@ for {set k 0} {$k < $nframes} {incr k} {
     set h2 [at $rows $th 4]
     set bit [lindex $bits $k]
     set diff [expr {($bit ? $h1 - $h2 : $h2 - $h1) * 1e3}]
-    if {$k == 0} {
-        puts [format "frame 0 (a 1, no valid due): held difference %.1f mV" $diff]
-        continue
-    }
-    puts [format "diff_mv = %.2f" $diff]
     if {$rate_kbps == 250 && $diff <= 0} {
         incr errors
         puts "frame $k: held difference of the wrong sign"
     }
+    if {$k == 0} {
+        puts [format "frame 0 (a %d, no valid due): held difference %.1f mV" $bit $diff]
+        continue
+    }
+    puts [format "diff_mv = %.2f" $diff]
+    # least distance of either hold node from a rail over the frame
+    set margin $vdd
+    foreach r $rows {
+        set t [lindex $r 0]
+        if {$t < $ta || $t >= $tb} continue
+        foreach h [lrange $r 3 4] {
+            set m [expr {min($h, $vdd - $h)}]
+            if {$m < $margin} { set margin $m }
+        }
+    }
+    puts [format "hold_margin_mv = %.1f" [expr {$margin * 1e3}]]
     foreach tp $pulses {
         set d [expr {[at $rows $tp 2] > $thr}]
         puts "data_bit = $d"

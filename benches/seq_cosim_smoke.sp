@@ -52,6 +52,7 @@ meas tran d2_rise  when v(det2_en)=0.9 rise=1
 meas tran d2_fall  when v(det2_en)=0.9 fall=1
 meas tran s2_rise  when v(s2)=0.9 rise=1
 meas tran te_rise  when v(tail_en)=0.9 rise=1
+meas tran te_min   min v(tail_en) from=150n to=4000n
 meas tran ce_rise  when v(cmp_en)=0.9 rise=1
 meas tran lat_rise when v(cmp_lat)=0.9 rise=1
 meas tran v_rise   when v(valid)=0.9 rise=1
@@ -96,10 +97,10 @@ let err = err + (abs(qf2 - 1000.5) gt 0.5) + (abs(qr2 - 1800.5) gt 0.5)
 let err = err + (abs(lr - 1900.5) gt 0.5)
 let err = err + (abs((d1_rise - rst_fall) * 1e9) gt 1) + (abs((d1_fall - q_rise1) * 1e9) gt 1)
 let err = err + (abs((d2_rise - q_fall2) * 1e9) gt 1) + (abs((d2_fall - q_rise2) * 1e9) gt 1)
-let err = err + (abs((s2_rise - q_fall2) * 1e9) gt 1) + (abs((te_rise - q_fall1) * 1e9) gt 1)
+let err = err + (abs((s2_rise - q_fall2) * 1e9) gt 1) + (abs((te_rise - t0) * 1e9 - 0.5) gt 0.5)
 let err = err + (abs((ce_rise - q_rise2) * 1e9) gt 1)
 let err = err + (abs(vr - 3950.5) gt 0.5) + (abs(vw - 50) gt 0.5) + (abs(dr - 3950.5) gt 0.5)
-let err = err + (valid_f1 gt 0.1) + (x2_max gt 0.1)
+let err = err + (valid_f1 gt 0.1) + (x2_max gt 0.1) + (te_min lt 1.7)
 let err = err + (abs(bank_s1 - 83) gt 0.01) + (abs(bank_s2 - 45) gt 0.01)
 let err = err + (abs(bank_c - 83) gt 0.01) + (abs(tc_s1 - 38) gt 0.01)
 echo "smoke_errors = $&err"

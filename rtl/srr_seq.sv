@@ -3,12 +3,15 @@
 // One frame is 40 N cycles of clk (20 MHz, 50 ns): N = 1 at 500 kb/s (rate = 0),
 // N = 2 at 250 kb/s (rate = 1). Cycle k of the frame, in units u = k / N:
 //
-//   u  0 .. 1   Q1  quench = 1, tail off, bank = f1, det_rst = 1 (both detectors)
-//   u  2 .. 17  S1  quench = 0, tail on (tc), s2 = 0, bank = f1, det1_en = 1
-//   u 18 .. 19  Q2  quench = 1, tail off, bank = f2, both detectors hold
-//   u 20 .. 35  S2  quench = 0, tail on (tc), s2 = 1 (S2 step, DR1), bank = f2, det2_en = 1
-//   u 36 .. 39  C   quench = 1, tail off, bank = f1, cmp_en = 1 from 36 N,
+//   u  0 .. 1   Q1  quench = 1, bank = f1, det_rst = 1 (both detectors)
+//   u  2 .. 17  S1  quench = 0, s2 = 0, bank = f1, det1_en = 1
+//   u 18 .. 19  Q2  quench = 1, bank = f2, both detectors hold
+//   u 20 .. 35  S2  quench = 0, s2 = 1 (S2 step, DR1), bank = f2, det2_en = 1
+//   u 36 .. 39  C   quench = 1, bank = f1, cmp_en = 1 from 36 N,
 //                   cmp_lat = 1 from 38 N, data and valid at cycle 39 N
+//
+// tail_en stays high while running: the tail flows through the quenches, so the DAC's
+// drains and its reference never step at a frame edge (bias continuity).
 //
 // rate and the three codes are sampled at the clock edge that starts a frame and used
 // only from there (DR8); the first frame after en rises or after the sampled rate
@@ -65,13 +68,13 @@ module srr_seq (
   logic       active;    // a frame is running (0: idle after reset)
   logic       ok;        // this frame may give valid
   logic [6:0] f1_r, f2_r;
+  logic       gclk;      // clock of the code registers, gated to frame starts
 
   // Next cycle's position, rate and codes.
   logic       last_sub, frame_end, start;
   logic [5:0] u_n;
-  logic       sub_n, rate_n, ok_n;
+  logic       sub_n, ok_n;
   logic [6:0] f1_n, f2_n;
-  logic [5:0] tc_n;
 
   always_comb begin
     last_sub  = (sub == x2);                   // sub = N - 1
@@ -79,12 +82,12 @@ module srr_seq (
     start     = run && (!active || frame_end); // next edge starts cycle 0
     if (start) begin
       u_n = '0; sub_n = 1'b0;
-      rate_n = rate; f1_n = f1_code; f2_n = f2_code; tc_n = tail_code;
+      f1_n = f1_code; f2_n = f2_code;
       ok_n   = active && (rate == x2);         // not the first frame, same rate
     end else begin
       u_n   = last_sub ? u + 6'd1 : u;
       sub_n = last_sub ? 1'b0 : sub + 1'b1;
-      rate_n = x2; f1_n = f1_r; f2_n = f2_r; tc_n = tc;
+      f1_n = f1_r; f2_n = f2_r;
       ok_n   = ok;
     end
   end
@@ -102,8 +105,6 @@ module srr_seq (
     if (!en) begin
       active <= 1'b0;  ok <= 1'b0;
       u <= '0;         sub <= 1'b0;
-      f1_r <= '0;      f2_r <= '0;
-      x2 <= 1'b0;      tc <= '0;
       quench <= 1'b1;  tail_en <= 1'b0;  s2 <= 1'b0;  bank <= '0;
       det_rst <= 1'b1; det1_en <= 1'b0;  det2_en <= 1'b0;
       cmp_en <= 1'b0;  cmp_lat <= 1'b0;  data <= 1'b0;  valid <= 1'b0;
@@ -111,10 +112,8 @@ module srr_seq (
       // (while run = 0 every flop keeps the safe value that en = 0 gave it)
       active <= 1'b1;  ok <= ok_n;
       u <= u_n;        sub <= sub_n;
-      f1_r <= f1_n;    f2_r <= f2_n;
-      x2 <= rate_n;    tc <= tc_n;
       quench  <= !(in_s1 || in_s2);
-      tail_en <= in_s1 || in_s2;
+      tail_en <= 1'b1;
       s2      <= in_s2;
       bank    <= (in_q2 || in_s2) ? f2_n : f1_n;
       det_rst <= (u_n < 6'(U_S1));
@@ -127,5 +126,22 @@ module srr_seq (
       if (ok_n && (u_n == 6'(U_DEC)) && !sub_n) data <= cmp_out;
     end
   end
+
+  // CODE REGISTERS: rate and the codes change only at a frame start, so their 21 flip-flops
+  // are clocked by a gate that opens for that one edge.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(clk), .GATE(start), .GCLK(gclk));
+`else
+  logic start_l;
+  always_latch if (!clk) start_l = start;
+  assign gclk = clk & start_l;
+`endif
+
+  always_ff @(posedge gclk or negedge en)
+    if (!en) begin
+      f1_r <= '0;  f2_r <= '0;  x2 <= 1'b0;  tc <= '0;
+    end else begin
+      f1_r <= f1_code;  f2_r <= f2_code;  x2 <= rate;  tc <= tail_code;
+    end
 
 endmodule

@@ -13,7 +13,7 @@ file mkdir $out
 
 # the cells as black boxes with port directions, for check and insbuf
 yosys read_liberty -lib $lib
-yosys read_slang rtl/srr_seq.sv --top srr_seq
+yosys read_slang -D SYNTHESIS rtl/srr_seq.sv --top srr_seq
 yosys hierarchy -check -top srr_seq
 yosys synth -top srr_seq -flatten
 yosys dfflibmap -liberty $lib {*}$dont_use
