@@ -114,3 +114,23 @@ named here are in the datasheet's run table or in the README's results.
   6.3 us on about 400 devices and 254 MIM units. Fix so far: KLU (15 % faster) and the
   logic's power run on one frame with a 1 ns step; the budget of 20 minutes a corner is met
   only just (README: run times).
+
+## Second pass: corners, mismatch, layout
+
+### Measurements and benches (first-cut review, R6)
+- **tto.tcl read a hand run's file.** A relative waveform name was looked for in the current
+  folder (the project root, where the post runs) before the run folder, so a file left by a
+  hand run gave 100.2 / 110.2 ns where the run's own gave 90.2 / 100.2. Fix: a relative name
+  is read from $SIGNOFF_DIR alone; no SIGNOFF_DIR is an error (tests run-folder-only,
+  run-folder-missing, run-folder-unset: all three fail on the first cut's tto.tcl).
+- **The exit-status test passed on exit 0.** Tcl's exec fails on any output to stderr, so
+  the test saw an error whatever the status. Fix: the test reads the child's status from
+  -errorcode (CHILDSTATUS 1); on a copy of tto.tcl that exits 0 after its message the test
+  fails with "1 NONE NONE 1".
+- **rx.tcl stopped on recovered operating points.** At tt, -40 C, 1.62 V the trim's
+  operating points print "Dynamic gmin stepping failed" and then "True gmin stepping
+  completed"; the bench failed every line with "failed" in it (run: signoff sim
+  signoff/shrsr9.toml rx500 --corner tt --at temp=-40 --at vdd=1.62, first cut, 2026-12-20).
+  Fix: benches/ngspice_log.tcl takes a failed stepping method as a warning only when a later
+  line says that the next method completed; tests/nglog.test holds that log and a real log
+  in which every method fails. The same run then trimmed (codes 73 / 64 / 5) and went on.
