@@ -1,28 +1,7 @@
-# tto.tcl: time-to-oscillate (TTO) and build-up time constant (tau) from a tank waveform.
-#
-# Product code of shrsr9. A super-regenerative sample starts from the quenched tank; the
-# envelope of the differential tank voltage grows as e^(t/tau) until the oscillator limits.
-#   envelope : the peak |v| of each half cycle (zero crossing to zero crossing), refined by a
-#              parabola through the peak sample and its two neighbours.
-#   limit    : the envelope over the last 10 % of the window; it must be flat to 5 % there
-#              ("the envelope must reach its limit"), else the waveform is truncated.
-#   tau      : the log-slope of the envelope between LO = 5 mV and HI = 40 mV, fitted by least
-#              squares; the growth must be exponential there: the slopes of the lower and the
-#              upper half of that range (in log level) agree within 20 %, and the envelope is
-#              below LO for at least 3 half cycles first. A driven tank that never regenerates
-#              (envelope 1 - e^(-t/tau)) or an envelope that starts above LO gives an error,
-#              not a tau (design review DR2).
-#   tto      : time from the window start to the first half-cycle peak at or above half the
-#              limit (linear interpolation between peaks).
-#
-# Use as a program:
-#   tclsh meas/tto.tcl FILE (tau|tto|both) T0 T1 [(tau|tto|both) T0 T1 ...]
-# FILE is ngspice wrdata output (first column time in s, second value in V; further columns
-# are ignored); a relative FILE is read from $SIGNOFF_DIR alone, never the current folder.
-# Prints `tau_ns = X` and/or `tto_ns = X` for each window, in order; when exactly two tto
-# windows are given it also prints `dtto_ns = X` (second minus first). Any error exits 1
-# with a message on stderr. Use as a library: `source meas/tto.tcl` (the procedures live in
-# namespace tto; the program part runs only when this file is the main script).
+# tto.tcl: time-to-oscillate and build-up time constant from a tank waveform
+# tau is the log-slope of the half-cycle peak envelope between LO and HI; a driven tank that
+# never regenerates, or an envelope that never reaches its limit, gives an error, not a tau
+# (design review DR2). A relative waveform name is read from $SIGNOFF_DIR alone.
 
 namespace eval tto {
     variable LO 0.005        ;# V, lower bound of the log-slope fit
@@ -217,7 +196,7 @@ proc tto::tto {env t0 t1} {
 
 proc tto::fmt_ns {t} { return [format %.3f [expr {$t * 1e9}]] }
 
-# The program: returns the lines to print.
+# tclsh meas/tto.tcl FILE (tau|tto|both) T0 T1 ...: returns the lines to print
 proc tto::main {argv} {
     if {[llength $argv] < 4 || ([llength $argv] - 1) % 3 != 0} {
         error "usage: tclsh meas/tto.tcl FILE (tau|tto|both) T0 T1 \[(tau|tto|both) T0 T1 ...\]"
