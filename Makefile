@@ -10,6 +10,7 @@ TCLSH  ?= tclsh
 all: logic
 
 include rtl/logic.mk
+include layout/layout.mk
 
 # the logic views every receiver bench needs: the d_cosim build and the synthesised netlist
 logic: cosim synth

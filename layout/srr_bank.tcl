@@ -51,7 +51,7 @@ set dmim [gen sky130_fd_pr__cap_mim_m3_1 {w 1.95 l 1.95 wmin 1 lmin 1}]
 set dsw  [gen sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpd  [gen sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpf  [gen sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}]
-set dfix [gen sky130_fd_pr__nfet_01v8_lvt {w 3.1 l 0.3 nf 25 guard 1 topc 1 botc 1 viagl 100 viagr 100}]
+set dfix [gen sky130_fd_pr__nfet_01v8_lvt {w 3.125 l 0.3 nf 31 guard 0 topc 1 botc 1}]
 
 # UNIT CELL: 8 x 13 um; MIM_n below, MIM_p above, devices between
 set UW 8.0
@@ -149,48 +149,53 @@ v1 0.6 9.65
 
 save srr_bank_unit
 
-# FIXED CAPACITOR BLOCK: 25 LVT fingers; gate rails top and bottom up to m5, S/D to VSS by an
-# m2 strap through the guard ring
+# FIXED CAPACITOR BLOCK: 31 LVT fingers; gate rails top and bottom up to an m5 plate; S/D to an
+# m2 strap that the column's side bars (VSS) join, with a substrate tap on each side
 cellname create srr_bank_fix
 load srr_bank_fix
 place $dfix 0 0
 foreach s {1 -1} {
-    r metal1 -7.3 [expr {$s*1.71}] 7.3 [expr {$s*2.35}]
-    r via1 -7.2 [expr {$s*1.78}] 7.2 [expr {$s*2.04}]
-    r metal2 -7.3 [expr {$s*1.71}] 7.3 [expr {$s*2.6}]
-    r via2 -7.2 [expr {$s*2.27}] 7.2 [expr {$s*2.55}]
+    r metal1 -9.0 [expr {$s*1.725}] 9.0 [expr {$s*2.35}]
+    r via1 -8.9 [expr {$s*1.8}] 8.9 [expr {$s*2.06}]
+    r metal2 -9.1 [expr {$s*1.725}] 9.1 [expr {$s*2.6}]
+    r via2 -9.0 [expr {$s*2.2}] 9.0 [expr {$s*2.48}]
 }
-r metal3 -7.4 -2.7 7.4 2.7
-foreach y {-1.0 0 1.0} { r via3 -7.2 [expr {$y-0.16}] 7.2 [expr {$y+0.16}] }
-r metal4 -7.4 -2.7 7.4 2.7
-foreach y {-1.79 0 1.79} { r via4 -7.1 [expr {$y-0.59}] 7.1 [expr {$y+0.59}] }
-r metal5 -7.4 -2.7 7.4 2.7
-for {set i 0} {$i <= 25} {incr i} {
-    set x [expr {-7.375 + 0.59*$i}]
-    r metal1 [expr {$x-0.16}] -0.2 [expr {$x+0.16}] 0.2
-    r via1 [expr {$x-0.13}] -0.13 [expr {$x+0.13}] 0.13
+r metal3 -9.3 -2.55 9.3 2.55
+foreach y {-1.0 0 1.0} { r via3 -9.0 [expr {$y-0.16}] 9.0 [expr {$y+0.16}] }
+r metal4 -9.3 -2.55 9.3 2.55
+foreach y {-1.79 0 1.79} { r via4 -8.9 [expr {$y-0.59}] 8.9 [expr {$y+0.59}] }
+r metal5 -9.3 -2.7 9.3 2.7
+for {set i 0} {$i <= 31} {incr i} {
+    set x [expr {-9.145 + 0.59*$i}]
+    r metal1 [expr {$x-0.16}] -0.5 [expr {$x+0.16}] 0.5
+    r via1 [expr {$x-0.13}] -0.4 [expr {$x+0.13}] 0.4
 }
-foreach x {-7.945 7.945} {
-    r metal1 [expr {$x-0.16}] -0.2 [expr {$x+0.16}] 0.2
-    r via1 [expr {$x-0.13}] -0.13 [expr {$x+0.13}] 0.13
+r metal2 -11.0 -0.6 11.0 0.6
+foreach x {-10.05 10.05} {
+    r psubdiff [expr {$x-0.3}] -1.0 [expr {$x+0.3}] 1.0
+    r psubdiffcont [expr {$x-0.085}] -0.8 [expr {$x+0.085}] 0.8
+    r locali [expr {$x-0.17}] -0.88 [expr {$x+0.17}] 0.88
+    r viali [expr {$x-0.085}] -0.8 [expr {$x+0.085}] 0.8
+    r metal1 [expr {$x-0.2}] -0.9 [expr {$x+0.2}] 0.9
+    r via1 [expr {$x-0.13}] -0.7 [expr {$x+0.13}] 0.7
 }
-r metal2 -8.11 -0.3 8.11 0.3
 save srr_bank_fix
 
 # TOP: 8 rows of 16 unit slots; rows 0-3 bit 6, 4-5 bit 5, 6 bit 4, row 7 bits 3 to 0 with
 # 1 um gaps that cut the middle-node straps. Odd rows are flipped so that like MIM rows face
-# each other under one wide m5 stripe: tank_p stripes fed from the left spine, tank_n from
-# the right one.
+# each other under one wide m5 stripe: tank_p stripes fed from the left spine, tank_n stripes
+# from the right one. The fixed capacitors sit in one column left of the units, tank_p blocks
+# under tank_p stripes and tank_n blocks under tank_n stripes, so that their current returns
+# through VSS within the column.
 cellname create srr_bank
 load srr_bank
 set NR 8
 for {set row 0} {$row < $NR} {incr row} {
     set y0 [expr {$row*$UH}]
+    set xs {}
     if {$row < 7} {
-        set xs {}
         for {set c 0} {$c < 16} {incr c} { lappend xs [expr {$c*$UW}] }
     } else {
-        set xs {}
         foreach {x n} {0 8 65 4 98 2 115 1} {
             for {set c 0} {$c < $n} {incr c} { lappend xs [expr {$x + $c*$UW}] }
         }
@@ -202,24 +207,22 @@ for {set row 0} {$row < $NR} {incr row} {
             place srr_bank_unit $x [expr {$y0+$UH}] v
         }
     }
-    # rails: y of VSS and VDD in this orientation
     if {$row % 2 == 0} {
         set yss [expr {$y0+3.1}] ; set ydd [expr {$y0+9.5}]
     } else {
         set yss [expr {$y0+9.6}] ; set ydd [expr {$y0+3.2}]
     }
-    r metal2 -1.2 $yss 129.1 [expr {$yss+0.3}]
+    r metal2 -1.0 $yss 129.1 [expr {$yss+0.3}]
     r metal2 0 $ydd 130.0 [expr {$ydd+0.3}]
-    v2 -1.0 [expr {$yss+0.15}]
     v2 128.9 [expr {$yss+0.15}]
     v2 129.8 [expr {$ydd+0.15}]
 }
-# b rails (m2) and left b lines (m3): bit 6 rows 0-3, bit 5 rows 4-5, bit 4 row 6
-set bline {6 -1.8 5 -2.6 4 -3.4}
+# b rails (m2) to the right b lines (m3): bit 6 rows 0-3, bit 5 rows 4-5, bit 4 row 6
+set bline {6 130.7 5 131.6 4 132.5}
 foreach {row bit} {0 6 1 6 2 6 3 6 4 5 5 5 6 4} {
     set yb [expr {$row*$UH+6.35}]
     set xl [dict get $bline $bit]
-    r metal2 [expr {$xl-0.2}] $yb 127.8 [expr {$yb+0.3}]
+    r metal2 0.2 $yb [expr {$xl+0.2}] [expr {$yb+0.3}]
     v2 $xl [expr {$yb+0.15}]
 }
 foreach {bit top} {6 45.65 5 71.65 4 84.65} {
@@ -235,58 +238,37 @@ foreach {bit x1 x2 xs} {3 0.2 63.8 63.35 2 65.2 96.8 96.35 1 98.2 113.8 113.35 0
     r via3 [expr {$xs-0.16}] [expr {$yb+0.6}] [expr {$xs+0.16}] [expr {$yb+0.92}]
     r metal4 [expr {$xs-0.25}] [expr {$yb+0.55}] [expr {$xs+0.25}] 105.5
 }
-# VSS lines left and right, VDD line right (m3)
-r metal3 -1.2 -1.0 -0.8 104.0
+# VSS and VDD lines (m3), right
 r metal3 128.7 -1.0 129.1 104.0
 r metal3 129.6 -1.0 130.0 104.0
 
-# m5: stripes over facing MIM rows and the two spines
-foreach yc {13 39 65 91} {
-    r metal5 -1.4 [expr {$yc-5.5}] 122.5 [expr {$yc+5.5}]
+# fixed capacitors: a column at x = -12, joined by m2 side bars (VSS) that the rows' VSS rails meet
+set XC -12.0
+foreach y {10.3 15.7 36.3 41.7 62.3 67.7 88.3 93.7 2.85 23.3 28.7 49.3 54.7 75.3 80.7 101.15} {
+    place srr_bank_fix $XC $y
 }
-foreach {y1 y2} {0.2 5.5 20.5 31.5 46.5 57.5 72.5 83.5 98.5 103.8} {
-    r metal5 0.2 $y1 124.1 $y2
+foreach {y1 y2} {10.3 15.7 36.3 41.7 62.3 67.7 88.3 93.7 23.3 28.7 49.3 54.7 75.3 80.7} {
+    r metal3 [expr {$XC-9.3}] [expr {$y1-2.55}] [expr {$XC+9.3}] [expr {$y2+2.55}]
+    r metal4 [expr {$XC-9.3}] [expr {$y1-2.55}] [expr {$XC+9.3}] [expr {$y2+2.55}]
 }
-r metal5 -21.5 -1.0 -1.4 104.5
-r metal5 124.1 -1.0 147.5 104.5
+r metal2 [expr {$XC-11.0}] 0.0 [expr {$XC-9.5}] 104.0
+r metal2 [expr {$XC+9.5}] 0.0 [expr {$XC+11.0}] 104.0
 
-# fixed capacitors: ten blocks under each spine, guard rings joined on m1; S/D straps to the
-# VSS lines where no b or VDD rail crosses
-proc clear_of {y ys} {
-    foreach yr $ys { if {abs($y - $yr) < 0.8} { return 0 } }
-    return 1
+# m5: stripes over facing MIM rows and the column's blocks; the two spines
+foreach yc {13 39 65 91} {
+    r metal5 -23.1 [expr {$yc-5.5}] 122.5 [expr {$yc+5.5}]
 }
-set yb_all {} ; set ydd_all {} ; set yss_all {}
-for {set row 0} {$row < $NR} {incr row} {
-    lappend yb_all [expr {$row*$UH+6.5}]
-    lappend ydd_all [expr {$row*$UH + (($row % 2) ? 3.35 : 9.65)}]
-    lappend yss_all [expr {$row*$UH + (($row % 2) ? 9.75 : 3.25)}]
+foreach {y1 y2} {0.15 5.55 20.5 31.5 46.5 57.5 72.5 83.5 98.45 103.85} {
+    r metal5 -21.5 $y1 124.1 $y2
 }
-for {set i 0} {$i < 10} {incr i} {
-    set yc [expr {27.7 + 5.4*$i}]
-    place srr_bank_fix -12.4 $yc
-    place srr_bank_fix 138.8 $yc
-    if {[clear_of $yc [concat $yb_all $yss_all]]} {
-        r metal2 -12.0 [expr {$yc-0.3}] -0.8 [expr {$yc+0.3}]
-        v2 -1.0 $yc
-    }
-    if {[clear_of $yc [concat $ydd_all $yss_all]]} {
-        r metal2 128.7 [expr {$yc-0.3}] 138.0 [expr {$yc+0.3}]
-        v2 128.9 $yc
-    }
-}
-foreach xc {-12.4 138.8} {
-    foreach dx {-7.945 7.945} {
-        set x [expr {$xc+$dx}]
-        r metal1 [expr {$x-0.115}] 25.0 [expr {$x+0.115}] 79.0
-    }
-}
+r metal5 -33.0 -1.0 -23.1 104.5
+r metal5 124.1 -1.0 136.0 104.5
 
 # PORTS, in the schematic's order
 lbl VDD metal3 129.6 -1.0 130.0 -0.6
-lbl VSS metal3 -1.2 -1.0 -0.8 -0.6
-lbl tank_p metal5 -12.0 51.5 -11.0 52.5
-lbl tank_n metal5 135.0 51.5 136.0 52.5
+lbl VSS metal3 128.7 -1.0 129.1 -0.6
+lbl tank_p metal5 -28.5 51.5 -27.5 52.5
+lbl tank_n metal5 129.5 51.5 130.5 52.5
 foreach {bit xs} {0 122.35 1 113.35 2 96.35 3 63.35} {
     lbl b$bit metal4 [expr {$xs-0.25}] 105.0 [expr {$xs+0.25}] 105.5
 }
