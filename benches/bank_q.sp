@@ -57,7 +57,7 @@ foreach code 0 1 64 127
     let bq_c = floor(bq_c/2)
     let bq_k = bq_k + 1
   end
-  ac lin 241 820meg 1150meg
+  ac lin 271 700meg 1150meg
   let bq_y = 1/(v(tank_p) - v(tank_n))
   let bq_b = imag(bq_y)
   let bq_g = real(bq_y)

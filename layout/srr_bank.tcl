@@ -51,7 +51,8 @@ set dmim [gen sky130_fd_pr__cap_mim_m3_1 {w 1.95 l 1.95 wmin 1 lmin 1}]
 set dsw  [gen sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpd  [gen sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpf  [gen sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}]
-set dfix [gen sky130_fd_pr__nfet_01v8_lvt {w 3.125 l 0.3 nf 31 guard 0 topc 1 botc 1}]
+set NF 23
+set dfix [gen sky130_fd_pr__nfet_01v8_lvt [list w 3.125 l 0.3 nf $NF guard 0 topc 1 botc 1]]
 
 # UNIT CELL: 8 x 13 um; MIM_n below, MIM_p above, devices between
 set UW 8.0
@@ -60,12 +61,14 @@ cellname create srr_bank_unit
 load srr_bank_unit
 place $dmim 3.8 1.8
 place $dmim 3.8 11.2
-# top plates up to the m5 stripes: via4 beside the MIM contact
-foreach y {1.8 11.2} {
-    r metal4 0.55 [expr {$y-0.78}] 2.4 [expr {$y+0.78}]
-    r via4 0.7 [expr {$y-0.59}] 1.88 [expr {$y+0.59}]
-    r metal5 0.2 [expr {$y-1.1}] 2.4 [expr {$y+1.1}]
-}
+# top plates up to the m5 stripes: via4 beside the MIM contact, at the cell's edge, where the
+# flipped neighbour's like plate faces it under one narrow stripe
+r metal4 0.55 0.15 2.4 2.58
+r via4 0.7 0.25 1.88 1.43
+r metal5 0.2 0.0 2.4 1.85
+r metal4 0.55 10.42 2.4 12.85
+r via4 0.7 11.57 1.88 12.75
+r metal5 0.2 11.15 2.4 13.0
 # rails (m2) VSS and VDD; middle nodes mp, mn (m3) and u (m2) shared along a row; the row
 # draws b (m2, y 6.35..6.65), cut between bits
 r metal2 0 3.1 $UW 3.4
@@ -149,29 +152,30 @@ v1 0.6 9.65
 
 save srr_bank_unit
 
-# FIXED CAPACITOR BLOCK: 31 LVT fingers; gate rails top and bottom up to an m5 plate; S/D to an
-# m2 strap that the column's side bars (VSS) join, with a substrate tap on each side
+# FIXED CAPACITOR BLOCK: NF LVT fingers at a 0.59 um pitch; gate rails top and bottom up to an m5
+# plate; S/D to an m2 strap that the column's side bars (VSS) join, with a substrate tap each side
+set H [expr {$NF*0.295}]
 cellname create srr_bank_fix
 load srr_bank_fix
 place $dfix 0 0
 foreach s {1 -1} {
-    r metal1 -9.0 [expr {$s*1.725}] 9.0 [expr {$s*2.35}]
-    r via1 -8.9 [expr {$s*1.8}] 8.9 [expr {$s*2.06}]
-    r metal2 -9.1 [expr {$s*1.725}] 9.1 [expr {$s*2.6}]
-    r via2 -9.0 [expr {$s*2.2}] 9.0 [expr {$s*2.48}]
+    r metal1 [expr {-$H+0.145}] [expr {$s*1.725}] [expr {$H-0.145}] [expr {$s*2.35}]
+    r via1 [expr {-$H+0.245}] [expr {$s*1.8}] [expr {$H-0.245}] [expr {$s*2.06}]
+    r metal2 [expr {-$H+0.045}] [expr {$s*1.725}] [expr {$H-0.045}] [expr {$s*2.6}]
+    r via2 [expr {-$H+0.145}] [expr {$s*2.2}] [expr {$H-0.145}] [expr {$s*2.48}]
 }
-r metal3 -9.3 -2.55 9.3 2.55
-foreach y {-1.0 0 1.0} { r via3 -9.0 [expr {$y-0.16}] 9.0 [expr {$y+0.16}] }
-r metal4 -9.3 -2.55 9.3 2.55
-foreach y {-1.79 0 1.79} { r via4 -8.9 [expr {$y-0.59}] 8.9 [expr {$y+0.59}] }
-r metal5 -9.3 -2.7 9.3 2.7
-for {set i 0} {$i <= 31} {incr i} {
-    set x [expr {-9.145 + 0.59*$i}]
+r metal3 [expr {-$H-0.155}] -2.55 [expr {$H+0.155}] 2.55
+foreach y {-1.0 0 1.0} { r via3 [expr {-$H+0.145}] [expr {$y-0.16}] [expr {$H-0.145}] [expr {$y+0.16}] }
+r metal4 [expr {-$H-0.155}] -2.55 [expr {$H+0.155}] 2.55
+foreach y {-1.79 0 1.79} { r via4 [expr {-$H+0.245}] [expr {$y-0.59}] [expr {$H-0.245}] [expr {$y+0.59}] }
+r metal5 [expr {-$H-0.155}] -2.7 [expr {$H+0.155}] 2.7
+for {set i 0} {$i <= $NF} {incr i} {
+    set x [expr {-$H + 0.59*$i}]
     r metal1 [expr {$x-0.16}] -0.5 [expr {$x+0.16}] 0.5
     r via1 [expr {$x-0.13}] -0.4 [expr {$x+0.13}] 0.4
 }
-r metal2 -11.0 -0.6 11.0 0.6
-foreach x {-10.05 10.05} {
+r metal2 [expr {-$H-1.855}] -0.6 [expr {$H+1.855}] 0.6
+foreach x [list [expr {-$H-0.905}] [expr {$H+0.905}]] {
     r psubdiff [expr {$x-0.3}] -1.0 [expr {$x+0.3}] 1.0
     r psubdiffcont [expr {$x-0.085}] -0.8 [expr {$x+0.085}] 0.8
     r locali [expr {$x-0.17}] -0.88 [expr {$x+0.17}] 0.88
@@ -183,8 +187,8 @@ save srr_bank_fix
 
 # TOP: 8 rows of 16 unit slots; rows 0-3 bit 6, 4-5 bit 5, 6 bit 4, row 7 bits 3 to 0 with
 # 1 um gaps that cut the middle-node straps. Odd rows are flipped so that like MIM rows face
-# each other under one wide m5 stripe: tank_p stripes fed from the left spine, tank_n stripes
-# from the right one. The fixed capacitors sit in one column left of the units, tank_p blocks
+# each other under one m5 stripe; tank_p and tank_n stripes are fed from two spines on the
+# left. The fixed capacitors sit in one column left of the units, tank_p blocks
 # under tank_p stripes and tank_n blocks under tank_n stripes, so that their current returns
 # through VSS within the column.
 cellname create srr_bank
@@ -242,33 +246,39 @@ foreach {bit x1 x2 xs} {3 0.2 63.8 63.35 2 65.2 96.8 96.35 1 98.2 113.8 113.35 0
 r metal3 128.7 -1.0 129.1 104.0
 r metal3 129.6 -1.0 130.0 104.0
 
-# fixed capacitors: a column at x = -12, joined by m2 side bars (VSS) that the rows' VSS rails meet
-set XC -12.0
+# fixed capacitors: a column ending 2.7 um left of the units, joined by m2 side bars (VSS) that
+# the rows' VSS rails meet
+set XC [expr {-2.855 - $H}]
 foreach y {10.3 15.7 36.3 41.7 62.3 67.7 88.3 93.7 2.85 23.3 28.7 49.3 54.7 75.3 80.7 101.15} {
     place srr_bank_fix $XC $y
 }
 foreach {y1 y2} {10.3 15.7 36.3 41.7 62.3 67.7 88.3 93.7 23.3 28.7 49.3 54.7 75.3 80.7} {
-    r metal3 [expr {$XC-9.3}] [expr {$y1-2.55}] [expr {$XC+9.3}] [expr {$y2+2.55}]
-    r metal4 [expr {$XC-9.3}] [expr {$y1-2.55}] [expr {$XC+9.3}] [expr {$y2+2.55}]
+    r metal3 [expr {$XC-$H-0.155}] [expr {$y1-2.55}] [expr {$XC+$H+0.155}] [expr {$y2+2.55}]
+    r metal4 [expr {$XC-$H-0.155}] [expr {$y1-2.55}] [expr {$XC+$H+0.155}] [expr {$y2+2.55}]
 }
-r metal2 [expr {$XC-11.0}] 0.0 [expr {$XC-9.5}] 104.0
-r metal2 [expr {$XC+9.5}] 0.0 [expr {$XC+11.0}] 104.0
+r metal2 [expr {$XC-$H-1.855}] 0.0 [expr {$XC-$H-0.355}] 104.0
+r metal2 [expr {$XC+$H+0.355}] 0.0 [expr {$XC+$H+1.855}] 104.0
 
-# m5: stripes over facing MIM rows and the column's blocks; the two spines
+# m5: narrow stripes over facing MIM rows and over the column's blocks; both spines on the left,
+# tank_n's reaching its stripes on m4 under the tank_p spine
 foreach yc {13 39 65 91} {
-    r metal5 -23.1 [expr {$yc-5.5}] 122.5 [expr {$yc+5.5}]
+    r metal5 -23.1 [expr {$yc-2.0}] 122.5 [expr {$yc+2.0}]
 }
-foreach {y1 y2} {0.15 5.55 20.5 31.5 46.5 57.5 72.5 83.5 98.45 103.85} {
-    r metal5 -21.5 $y1 124.1 $y2
+foreach {y1 y2} {0.0 2.0 24.0 28.0 50.0 54.0 76.0 80.0 102.0 104.0} {
+    r metal5 -21.5 $y1 123.0 $y2
 }
-r metal5 -33.0 -1.0 -23.1 104.5
-r metal5 124.1 -1.0 136.0 104.5
+r metal5 -31.5 -1.0 -23.1 105.0
+r metal5 -45.0 -1.0 -33.1 105.0
+foreach {y1 y2} {0.3 5.4 20.75 31.25 46.75 57.25 72.75 83.25 98.6 103.7} {
+    r metal4 -44.9 $y1 [expr {$XC-$H-0.155}] $y2
+    r via4 -44.7 [expr {$y1+0.2}] -33.4 [expr {$y2-0.2}]
+}
 
 # PORTS, in the schematic's order
 lbl VDD metal3 129.6 -1.0 130.0 -0.6
 lbl VSS metal3 128.7 -1.0 129.1 -0.6
-lbl tank_p metal5 -28.5 51.5 -27.5 52.5
-lbl tank_n metal5 129.5 51.5 130.5 52.5
+lbl tank_p metal5 -27.8 51.5 -26.8 52.5
+lbl tank_n metal5 -39.5 51.5 -38.5 52.5
 foreach {bit xs} {0 122.35 1 113.35 2 96.35 3 63.35} {
     lbl b$bit metal4 [expr {$xs-0.25}] 105.0 [expr {$xs+0.25}] 105.5
 }

@@ -20,7 +20,8 @@
 * (+-11.5 %) moved the whole tank +-7 % over corners, wider than the bank; the gate oxide
 * moves under 5 % (and down at ss_cold, where the MIM units move up). L = 0.3 keeps the
 * channel's series resistance low; 3.125 um fingers, gate contacted at both ends, keep the
-* poly's (W/L)/12 near 42 ohm a finger, 0.17 ohm over 248 fingers.
+* poly's (W/L)/12 near 42 ohm a finger, 0.23 ohm over 184 fingers. 184, not the
+* first cut's 248, because the drawn bank's wiring adds about 0.3 pF across the tank (extracted).
 * Unit fingers, nf = 1, as m copies (their mismatch is not simulated; the extraction merges
 * them). Devices: as = ad = 0.29 W, ps = pd = 2 (W + 0.29), a finger.
 
@@ -73,8 +74,8 @@ XDn u mn mn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 as=0.12 ad=0.12 ps=1.
 
 .subckt srr_bank VDD VSS tank_p tank_n b0 b1 b2 b3 b4 b5 b6
 * FIXED PART
-XCf1 VSS tank_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.125 l=0.3 m=248 as=0.91 ad=0.91 ps=6.83 pd=6.83 ; 775 um of gate, tank_p side: oxide moves < 5 % over corners
-XCf2 VSS tank_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.125 l=0.3 m=248 as=0.91 ad=0.91 ps=6.83 pd=6.83 ; tank_n side, matched
+XCf1 VSS tank_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.125 l=0.3 m=184 as=0.91 ad=0.91 ps=6.83 pd=6.83 ; 575 um of gate, tank_p side: oxide moves < 5 % over corners
+XCf2 VSS tank_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.125 l=0.3 m=184 as=0.91 ad=0.91 ps=6.83 pd=6.83 ; tank_n side, matched
 * BITS: rows of 16 for bits 6 to 4, one shared row for bits 3 to 0
 XB6a tank_p tank_n b6 VDD VSS srr_bank_c16 ; 64 units
 XB6b tank_p tank_n b6 VDD VSS srr_bank_c16
