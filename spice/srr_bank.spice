@@ -20,10 +20,10 @@
 * (+-11.5 %) moved the whole tank +-7 % over corners, wider than the bank; the gate oxide
 * moves under 5 % (and down at ss_cold, where the MIM units move up). L = 0.3 keeps the
 * channel's series resistance low; 3.125 um fingers, gate contacted at both ends, keep the
-* poly's (W/L)/12 near 42 ohm a finger, 0.23 ohm over 184 fingers. 184, not the
-* first cut's 248, because the drawn bank's wiring adds about 0.3 pF across the tank (extracted).
-* Unit fingers, nf = 1, as m copies (their mismatch is not simulated; the extraction merges
-* them). Devices: as = ad = 0.29 W, ps = pd = 2 (W + 0.29), a finger.
+* poly's (W/L)/12 near 42 ohm a finger, 0.23 ohm over 184 fingers. 575 um a side, not the
+* first cut's 775, because the drawn bank's wiring adds about 0.3 pF across the tank (extracted).
+* Unit fingers, nf = 1, as m copies (their mismatch is not simulated; netgen merges them for
+* LVS, while the extracted netlist keeps every finger). Devices: as = ad = 0.29 W, ps = pd = 2 (W + 0.29), a finger.
 
 * ROWS: n units sharing their middle nodes
 .subckt srr_bank_c1 tp tn b VDD VSS
