@@ -287,6 +287,8 @@ foreach bit {4 5 6} {
     lbl b$bit metal3 [expr {$xl-0.2}] -1.0 [expr {$xl+0.2}] -0.6
 }
 
+cellname delete scratch
+catch {cellname delete "(UNNAMED)"}
 select top cell
 writeall force
 gds write srr_bank.gds
