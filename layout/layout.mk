@@ -6,13 +6,14 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: build/layout/srr_bank.gds
+layout: build/layout/srr_bank.gds build/layout/srr_osc.gds
 
-build/layout/srr_bank.gds: layout/srr_bank.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
-	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) layout/srr_bank.tcl > build/layout/srr_bank.log 2>&1
-	@grep -q "srr_bank: layout written" build/layout/srr_bank.log || (tail -20 build/layout/srr_bank.log; exit 1)
+	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1
+	@grep -q "$*: layout written" build/layout/$*.log || (tail -20 build/layout/$*.log; exit 1)
 
-# the cell's picture in doc/ (committed)
-layout-png: build/layout/srr_bank.gds
+# the cells' pictures in doc/ (committed)
+layout-png: build/layout/srr_bank.gds build/layout/srr_osc.gds
 	$(PYTHON_EXE) layout/layout_png.py build/layout/srr_bank.gds doc/srr_bank.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/srr_osc.gds doc/srr_osc.png
