@@ -1,5 +1,5 @@
 shrsr9 osc_core: excess gain of srr_osc alone across an ideal 20 nH, Q 20 coil at a fixed tail
-* The tail is an ideal 300 uA sink, the IA an ideal 65 uA sink on tank_p, and vcmn comes from
+* The tail is an ideal 230 uA sink (the trimmed tail at tt), the IA an ideal 65 uA sink on tank_p, and vcmn comes from
 * a copy of the bias block's replica; 1.4 pF stands in for the bank. An AC current across the
 * tank gives Y; where Im Y = 0 the core's conductance is Y less the coil's 1/(R + jwL).
 * Prints: excess_pct (the core's negative conductance over the coil's loss, less 1, in %),
@@ -19,7 +19,7 @@ shrsr9 osc_core: excess gain of srr_osc alone across an ideal 20 nH, Q 20 coil a
 Vdd VDD 0 {vdd}
 Ven tail_en 0 {vdd}
 Vq quench 0 dc 0
-Itail tail 0 dc 300u
+Itail tail 0 dc 230u
 Iia tank_p 0 dc 65u
 Lc tank_p lx 20n
 Rc lx tank_n 5.75
