@@ -232,14 +232,15 @@ r metal1 -0.9 [expr {$yT+2.15}] 2.0 [expr {$yT+2.4}]
 r metal1 -1.4 [expr {$yT-2.4}] 2.0 [expr {$yT-2.15}]
 r metal1 1.75 -19.6 2.0 [expr {$yT+2.4}]
 
-# IA-DRAIN DUMMY: 13 fingers, odd strips tank_n, even strips, gate and body VSS
+# IA-DRAIN DUMMY: 13 fingers, odd strips tank_n, even strips, gate and body VSS; a narrow
+# tank_n strap at its top edge keeps tank_n's wiring to VSS small
 place $ddm $xD $yT
 for {set k 0} {$k <= 13} {incr k} {
     set x [expr {$xD+($k-6.5)*0.59}]
     sd $x [expr {$yT-3.85}] [expr {$yT+3.85}] [expr {$yT-3.85}] [expr {$yT+3.85}]
-    if {$k % 2 == 1} { sv2 $x [expr {$yT+0.7}] [expr {$yT+3.5}] } else { sv2 $x [expr {$yT-3.5}] [expr {$yT-0.7}] }
+    if {$k % 2 == 1} { sv2 $x [expr {$yT+3.14}] [expr {$yT+3.56}] } else { sv2 $x [expr {$yT-3.5}] [expr {$yT-0.7}] }
 }
-r metal3 [expr {$xD-4.1}] [expr {$yT+0.5}] -3.85 [expr {$yT+3.7}]
+r metal3 [expr {$xD-4.1}] [expr {$yT+3.0}] -3.85 [expr {$yT+3.7}]
 r metal3 [expr {$xD-5.1}] -20.4 [expr {$xD+4.1}] [expr {$yT-0.5}]
 r metal1 [expr {$xD-3.75}] [expr {$yT-4.44}] [expr {$xD+3.75}] [expr {$yT-4.2}]
 for {set i 0} {$i < 13} {incr i} { pad [expr {$xD+($i-6)*0.59}] [expr {$yT+4.275}] 1 }
@@ -345,9 +346,9 @@ r nwell -5.2 5.3 5.2 10.6
 
 # TANK SPINES: tank_n left, tank_p right, m4 under m5, joined by via4 along their length
 foreach {x1 x2} {-5.5 -1.0 1.0 5.5} {
-    r metal4 $x1 -13.5 $x2 10.5
-    r metal5 $x1 -13.5 $x2 10.5
-    r via4 [expr {$x1+0.4}] -13.1 [expr {$x2-0.4}] 10.1
+    r metal4 $x1 -11.2 $x2 10.5
+    r metal5 $x1 -11.2 $x2 10.5
+    r via4 [expr {$x1+0.4}] -10.8 [expr {$x2-0.4}] 10.1
 }
 # via3 where each strap meets its spine
 r via3 -5.3 [expr {$yP-0.17}] -1.2 [expr {$yP+0.17}]
@@ -356,7 +357,7 @@ r via3 1.2 0.7 5.3 4.3
 r via3 -5.3 -4.3 -1.2 -0.7
 r via3 1.2 [expr {$yN-1.42}] 5.3 [expr {$yN-1.08}]
 r via3 -5.3 [expr {$yN-2.32}] -1.2 [expr {$yN-1.98}]
-r via3 -5.3 [expr {$yT+0.7}] -4.3 [expr {$yT+3.5}]
+r via3 -5.3 [expr {$yT+3.18}] -4.3 [expr {$yT+3.52}]
 
 # PORTS, in the schematic's order
 lbl VDD metal3 -1.0 11.7 1.0 12.1
