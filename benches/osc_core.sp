@@ -1,9 +1,11 @@
-shrsr9 osc_core: excess gain of srr_osc alone across an ideal 20 nH, Q 20 coil at a fixed tail
-* The tail is an ideal 230 uA sink (the trimmed tail at tt), the IA an ideal 65 uA sink on tank_p, and vcmn comes from
-* a copy of the bias block's replica; 1.4 pF stands in for the bank. An AC current across the
-* tank gives Y; where Im Y = 0 the core's conductance is Y less the coil's 1/(R + jwL).
-* Prints: excess_pct (the core's negative conductance over the coil's loss, less 1, in %),
-* f0_mhz, and r_quench_ohm (the core's parallel resistance with quench high, at 915 MHz).
+shrsr9 osc_core: quenched resistance and excess gain of srr_osc alone with an ideal 20 nH, Q 20 coil
+* The tail is an ideal 230 uA sink (about the trimmed tail at tt), the IA an ideal 65 uA sink
+* on tank_p, and vcmn comes from a copy of the bias block's replica; 1.4 pF stands in for the
+* bank. An AC current across the tank gives Y; where Im Y = 0 the core's conductance is Y less
+* the coil's 1/(R + jwL). The tail node sits at 0.1 to 0.15 V here, below what the DAC needs:
+* the figures are for comparing netlists at one current, not the trimmed operating point.
+* Prints: r_quench_ohm (the core's parallel resistance with quench high, at 915 MHz),
+* excess_pct (the core's negative conductance over the coil's loss, less 1, in %), f0_mhz.
 
 * INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
