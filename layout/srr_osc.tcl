@@ -140,7 +140,7 @@ v2 2.2 [expr {$yP-1.82}]
 v3 2.2 [expr {$yP-1.82}]
 foreach i {2 3 6 7} { pad [expr {($i-4.5)*0.64}] [expr {$yP+1.82}] 1 }
 foreach i {0 1 4 5 8 9} { pad [expr {($i-4.5)*0.64}] [expr {$yP-1.82}] -1 }
-# dummies: gate tied to the outer strip (tank_p), a shorted device
+# dummies: gate tied to the outer strip (tank_p): shorted, so lvs drops them
 foreach s {-1 1} {
     set xp [expr {$s*2.88}]
     set xs [expr {$s*3.2}]
@@ -232,7 +232,7 @@ r metal1 -0.9 [expr {$yT+2.15}] 2.0 [expr {$yT+2.4}]
 r metal1 -1.4 [expr {$yT-2.4}] 2.0 [expr {$yT-2.15}]
 r metal1 1.75 -19.6 2.0 [expr {$yT+2.4}]
 
-# IA-DRAIN DUMMY: 13 fingers, odd strips tank_n, even strips, gate and body VSS; a narrow
+# IA-DRAIN DUMMY: 13 fingers; odd strips tank_n; even strips, gate and body VSS. A narrow
 # tank_n strap at its top edge keeps tank_n's wiring to VSS small
 place $ddm $xD $yT
 for {set k 0} {$k <= 13} {incr k} {
@@ -327,7 +327,7 @@ foreach xv [list [expr {-$xR-1.245}] [expr {$xR+1.245}]] {
 }
 r metal2 [expr {-$xR-1.4}] -19.3 [expr {$xR+1.4}] -18.9
 
-# SUBSTRATE TAPS on the right: by the tail switch and by the NMOS quench switch
+# SUBSTRATE TAPS: by the tail switch and under the NMOS quench switch
 ptap 3.0 -16.0 1.2
 v1 3.0 -16.0
 v2 3.0 -16.0
