@@ -44,16 +44,18 @@ cases:
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-signoff: logic
+signoff: logic layout extract
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending (every row not met yet, and every part not built yet):"
 	@cat signoff/pending
 
-# tcltests, then the whole sign-off run, then the pending list
-test: logic
+# tcltests, then the drawn cells' own sign-off, the whole sign-off run, and the pending list
+test: logic layout extract
 	$(TCLSH) tests/all.tcl
+	signoff run signoff/srr_osc.toml
+	signoff run signoff/srr_bank.toml
 	signoff run $(CONFIG)
 	@$(MAKE) -s pending
 
