@@ -1,78 +1,130 @@
-det: two srr_det in the 500 kb/s frame, driven by an ideal tank envelope
-* Characterisation bench of srr_det (the project's own, no locked row).
-* Tank stand-in: 915 MHz differential sine around 0.9 V, envelope 300 mV x exp((t - t0 - TTO)/tau)
-* limited at 300 mV differential peak, tau = 100 ns, zero in the quenches.
-*   S1 (100..900 ns): TTO = 300 ns; S2 (1000..1800 ns): TTO = 460 ns (dTTO = 160 ns).
-* Both detectors share the tank as in srr_front: det1 holds while the tank runs in S2.
-* Frame: reset 0..100 ns both, det1 integrates 100..900, det2 1000..1800, hold to 2000.
-* A third detector (xdp) with h held at 0.5 V by a source measures the discharge current:
-* no signal 0..1000 ns (I_q), full 300 mV signal 1000..2000 ns (I_clamp).
-* Figures: iq_ua, iclamp_ua, diff_mv (h2 - h1 at 1950 ns, > 0 when det1 oscillated first),
-* droop_mv (h1 from 950 to 1950 ns: 1 us of hold with the tank running), supply currents.
-* Bias stand-ins: nb = ideal 10 uA into the diode of srr_bias; vrst = ideal 0.7 V behind 300 ohm.
+det: detector offset, gain against I_clamp dTTO / C_h, clamp and quiescent currents, droop
+* INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
 .include spice/srr_det.spice
 
+* OPTIONS
+.options method=trap reltol=1e-3
+
+* PARAMETERS
+.param vdd=1.8
+* corner from the supply: 1.62 V is ss_cold, 1.98 V ff_hot, else tt
+.param amp = {vdd < 1.71 ? 0.25 : (vdd > 1.89 ? 0.36 : 0.375)}
+.param cm = {vdd < 1.71 ? 0.95 : (vdd > 1.89 ? 1.6 : 1.3)}
+.param tto = {vdd < 1.71 ? 220n : (vdd > 1.89 ? 160n : 200n)}
+.param tau = 100n
+.param fr = 915e6
+.param dtto = 175n
+
+* FORCE
 Vdd vdd 0 {vdd}
 Vdd_d vddd 0 {vdd}
 Vdd_p vddp 0 {vdd}
-
-* nb: srr_bias's reference diode
 Iref vdd nb 10u
 Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* vrst: 0.7 V with 300 ohm of source resistance
-Vrst vrst0 0 0.7
-Rrst vrst0 vrst 300
+Vrst1 vr1 0 0.7
+Rrst1 vr1 vrst1 300
+Vrst2 vr2 0 0.7
+Rrst2 vr2 vrst2 300
+Vrstp vrstp 0 0.7
+Irm 0 rm 1u
+Xrm rm 0 0 sky130_fd_pr__res_high_po w=0.35 l=32
 
-* tank stand-in (shared by det1 and det2)
-.param fr=915e6 tau=100n tto1=300n tto2=460n apk=0.3
-Btp tp 0 V = 0.9 + 0.5*{apk}*sin(2*pi*{fr}*time)*(
-+ u(time-100n)*u(900n-time)*min(1, exp((time-100n-{tto1})/{tau}))
-+ + u(time-1000n)*u(1800n-time)*min(1, exp((time-1000n-{tto2})/{tau})))
-Btn tn 0 V = 1.8 - v(tp)
-* probe tank: nothing for 1000 ns, then full amplitude
-Bpp pp 0 V = 0.9 + 0.5*{apk}*sin(2*pi*{fr}*time)*u(time-1000n)
-Bpn pn 0 V = 1.8 - v(pp)
+* tank stand-in: frame 1 (0..2 us) exponential envelopes with equal TTO; frames 2 and 3
+* (2..4, 4..6 us) step envelopes dtto apart, det1 first, then det2 first
+Btp tp 0 V = {cm} + 0.5*{amp}*sin(2*pi*{fr}*time)*(
++ u(time-100n)*u(900n-time)*min(1, 0.5*exp((time-100n-{tto})/{tau}))
++ + u(time-1000n)*u(1800n-time)*min(1, 0.5*exp((time-1000n-{tto})/{tau}))
++ + u(time-2100n-{tto})*u(2900n-time) + u(time-3000n-{tto}-{dtto})*u(3800n-time)
++ + u(time-4100n-{tto}-{dtto})*u(4900n-time) + u(time-5000n-{tto})*u(5800n-time))
+Btn tn 0 V = 2*{cm} - v(tp)
+* probe tank: quiet to 1 us, then full amplitude
+Bpp pp 0 V = {cm} + 0.5*{amp}*sin(2*pi*{fr}*time)*u(time-1000n)
+Bpn pn 0 V = 2*{cm} - v(pp)
 
-* frame controls (0 / vdd logic, 100 ps edges)
-Vrst_c rst 0 PWL(0 {vdd} 100n {vdd} 100.1n 0)
-Ven1 en1 0 PWL(0 0 100.1n 0 100.2n {vdd} 900n {vdd} 900.1n 0)
-Ven2 en2 0 PWL(0 0 1000n 0 1000.1n {vdd} 1800n {vdd} 1800.1n 0)
+* frame controls, 100 ps edges
+Vrst_c rst 0 PWL(0 {vdd} 100n {vdd} 100.1n 0 2000n 0 2000.1n {vdd} 2100n {vdd} 2100.1n 0
++ 4000n 0 4000.1n {vdd} 4100n {vdd} 4100.1n 0)
+Ven1 en1 0 PWL(0 0 100n 0 100.1n {vdd} 900n {vdd} 900.1n 0 2100n 0 2100.1n {vdd} 2900n {vdd}
++ 2900.1n 0 4100n 0 4100.1n {vdd} 4900n {vdd} 4900.1n 0)
+Ven2 en2 0 PWL(0 0 1000n 0 1000.1n {vdd} 1800n {vdd} 1800.1n 0 3000n 0 3000.1n {vdd}
++ 3800n {vdd} 3800.1n 0 5000n 0 5000.1n {vdd} 5800n {vdd} 5800.1n 0)
 Vx2 x2 0 0
 
-xdet1 vddd 0 tp tn en1 rst x2 h1 nb vrst srr_det
-xdet2 vddd 0 tp tn en2 rst x2 h2 nb vrst srr_det
+* DUT
+Xdb vddd 0 nb vg vcl vdz vsr srr_det_bias
+Xdet1 vddd 0 tp tn en1 rst x2 h1 vrst1 vg vcl vdz vsr srr_det
+Xdet2 vddd 0 tp tn en2 rst x2 h2 vrst2 vg vcl vdz vsr srr_det
 Cw_h1 h1 0 20f ; wire-load estimate (as in srr_front)
 Cw_h2 h2 0 20f ; wire-load estimate (as in srr_front)
+* clamp-current probe: a third detector with h held at 0.45 V
+Vhp hp 0 0.45
+Xdp vddp 0 pp pn vddp 0 x2 hp vrstp vg vcl vdz vsr srr_det
 
-* discharge-current probe
-Vhp hp 0 0.5
-xdp vddp 0 pp pn vddp 0 x2 hp nb vrst srr_det
+* PROBE
+* max step 200 ps (5.5 points a period): 100 ps moves offset_mv by 0.02 mV, gain_err_pct by 0.002
+.csparam mm = {MC_MM_SWITCH}
 
-.options method=trap reltol=1e-4
-.tran 20p 2000n 0 20p
-
+* CONTROL
 .control
 set num_threads=1
-save h1 h2 i(vhp) i(vdd_d) i(vrst)
-run
-meas tran iq avg i(vhp) from=500n to=950n
-meas tran icl avg i(vhp) from=1500n to=1950n
+save h1 h2 i(vhp) i(vrst1) i(vrst2) i(vdd_d) rm xdp.s1 xdp.s2 xdp.r1 xdp.r2
+* a mismatch sample needs frame 1 alone; the nominal run adds the two gain frames
+if mm gt 0
+  tran 200p 2000n 0 200p
+else
+  tran 200p 6000n 0 200p
+end
+meas tran h1a find v(h1) at=950n
 meas tran h1e find v(h1) at=1950n
 meas tran h2e find v(h2) at=1950n
-meas tran h1a find v(h1) at=950n
-meas tran idd_hold avg i(vdd_d) from=1850n to=1990n
-meas tran idd_int avg i(vdd_d) from=300n to=850n
-let iq_ua = -iq*1e6
-let iclamp_ua = -icl*1e6
-let ratio = icl/iq
-let diff_mv = (h2e - h1e)*1000
+meas tran icl avg i(vhp) from=1500n to=1950n
+meas tran idz avg i(vhp) from=500n to=950n
+meas tran vs1 avg v(xdp.s1) from=500n to=950n
+meas tran vs2 avg v(xdp.s2) from=500n to=950n
+meas tran vr1 avg v(xdp.r1) from=500n to=950n
+meas tran vr2 avg v(xdp.r2) from=500n to=950n
+meas tran rmv find v(rm) at=50n
+meas tran h1min min v(h1)
+meas tran h2min min v(h2)
+meas tran idd avg i(vdd_d) from=1850n to=1990n
+let offset_mv = (h1e - h2e)*1000
+let iclamp = -icl
+let iq = (vs1 - vr1 + vs2 - vr2)/(rmv/1u)
+let iq_ua = iq*1e6
+let iclamp_ua = iclamp*1e6
+let ratio = iclamp/iq
+let idz_leak_na = -idz*1e9
 let droop_mv = (h1e - h1a)*1000
-let h1_v = h1e
-let h2_v = h2e
-let idd_hold_ua = -idd_hold*1e6/2
-let idd_int_ua = -idd_int*1e6/2
-print iq_ua iclamp_ua ratio diff_mv droop_mv h1_v h2_v idd_hold_ua idd_int_ua
+let idd_ua = -idd*1e6/2
+if mm gt 0
+  let hold_margin_mv = 1000*min(h1min, h2min)
+  print offset_mv iq_ua iclamp_ua droop_mv hold_margin_mv
+else
+  meas tran h2f2 find v(h2) at=3950n
+  meas tran h1f2 find v(h1) at=3950n
+  meas tran h1f3 find v(h1) at=5950n
+  meas tran h2f3 find v(h2) at=5950n
+  meas tran h1b find v(h1) at=1999n
+  meas tran h2b find v(h2) at=1999n
+  meas tran h1r find v(h1) at=2099n
+  meas tran h2r find v(h2) at=2099n
+  meas tran q1 integ i(vrst1) from=2000n to=2100n
+  meas tran q2 integ i(vrst2) from=2000n to=2100n
+  meas tran h1min6 min v(h1)
+  meas tran h2min6 min v(h2)
+  let ch1 = -q1/(h1r - h1b)
+  let ch2 = -q2/(h2r - h2b)
+  let ch = (ch1 + ch2)/2
+  let dh = ((h2f2 - h1f2) - (h2f3 - h1f3))/2
+  let dh_ideal = iclamp*175e-9/ch
+  let gain_err_pct = 100*(dh/dh_ideal - 1)
+  let hold_margin_mv = 1000*min(h1min6, h2min6)
+  let ch_pf = ch*1e12
+  let dh_mv = dh*1000
+  let full_mv = iclamp*800e-9/ch*1000
+  print offset_mv gain_err_pct iq_ua iclamp_ua droop_mv hold_margin_mv
+  print ch_pf dh_mv ratio full_mv idz_leak_na idd_ua
+end
 .endc
 .end
