@@ -16,16 +16,17 @@ XMc1 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 
 XMc2 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMc3 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMc4 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
+XMsu VDD vsr vcl VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 as=0.15 ad=0.15 ps=1.58 pd=1.58 ; start-up
 
 * STEERING REFERENCE: vsr = VGS(steering device) + I R, so the clamp source sits at I R
 XMps1 vsr vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMps2 vsr vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMsr vsr vsr vse VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; as the steering device
+XMsr vsr vsr vse VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as the steering device
 XRsr vse VSS VSS sky130_fd_pr__res_high_po w=0.35 l=240 ; about 240 kohm: 0.25 V, the clamp's Vdsat and 0.08 V
 
 * LVT GATE-BIAS REPLICA, common to both detectors
 XMpg vg vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 10 x the pair device
+XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 16 x the pair device
 .ends srr_det_bias
 
 .subckt srr_det VDD VSS tank_p tank_n en rst x2 h vrst vg vcl vdz vsr
@@ -57,8 +58,8 @@ XMk3 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd
 XMk4 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
 * STEERING PAIR
-XMdp VDD d c VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; dump
-XMsh x vsr c VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; to h
+XMdp VDD d c VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; dump
+XMsh x vsr c VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; to h
 
 * HOLD SWITCH
 Xmsw h en x VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
