@@ -26,14 +26,14 @@ XRsr vse VSS VSS sky130_fd_pr__res_high_po w=0.35 l=240 ; about 240 kohm: 0.25 V
 
 * LVT GATE-BIAS REPLICA, common to both detectors
 XMpg vg vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=16 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 16 x the pair device
+XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 18 x the pair device
 .ends srr_det_bias
 
 .subckt srr_det VDD VSS tank_p tank_n en rst x2 h vrst vg vcl vdz vsr
 
 * TANK COUPLING, 20 fF MIM
-Xcg1 gp tank_p sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-Xcg2 gn tank_n sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+Xcg1 gp tank_p sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
+Xcg2 gn tank_n sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7
 Xcs1 s1 tank_n sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 Xcs2 s2 tank_p sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 Xrg1 vg gp VSS sky130_fd_pr__res_high_po w=0.35 l=108 ; 100 kohm
@@ -49,7 +49,6 @@ Xm2 d gn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd
 
 * DEAD ZONE: two units, 1.05 uA, about 10 I_q
 XMz1 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMz2 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * CLAMP SOURCE, static gate
 XMk1 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
@@ -65,8 +64,8 @@ XMsh x vsr c VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Xmsw h en x VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * HOLD CAPS
-Xch h VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
-Xcsp hs VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
+Xch h VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+Xcsp hs VSS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 
 * RESET AND SPARE SWITCHES
 Xmrst h rst vrst VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
