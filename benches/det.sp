@@ -12,6 +12,7 @@ det: detector offset, gain against I_clamp dTTO / C_h, clamp and quiescent curre
 .param amp = {vdd < 1.71 ? 0.25 : (vdd > 1.89 ? 0.36 : 0.375)}
 .param cm = {vdd < 1.71 ? 0.95 : (vdd > 1.89 ? 1.6 : 1.3)}
 .param tto = {vdd < 1.71 ? 220n : (vdd > 1.89 ? 160n : 200n)}
+.param vr = {vdd < 1.71 ? 0.72 : (vdd > 1.89 ? 0.64 : 0.68)}
 .param tau = 100n
 .param fr = 915e6
 .param dtto = 175n
@@ -22,11 +23,11 @@ Vdd_d vddd 0 {vdd}
 Vdd_p vddp 0 {vdd}
 Iref vdd nb 10u
 Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Vrst1 vr1 0 0.7
+Vrst1 vr1 0 {vr}
 Rrst1 vr1 vrst1 300
-Vrst2 vr2 0 0.7
+Vrst2 vr2 0 {vr}
 Rrst2 vr2 vrst2 300
-Vrstp vrstp 0 0.7
+Vrstp vrstp 0 {vr}
 Irm 0 rm 1u
 Xrm rm 0 0 sky130_fd_pr__res_high_po w=0.35 l=32
 
