@@ -2,8 +2,13 @@
 .subckt srr_det_bias VDD VSS nb vg vcl vdz vsr
 
 * REFERENCE LEG
-XMnr vdz nb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2.1 uA from the W=4 L=2 rule
-* PMOS DIODE, four units W=1 L=8 (about 0.52 uA each; L=8 for the dead zone's matching)
+* four units of the W=4 L=2 rule in series (about 2 uA): the same width as nb's diode, so
+* the reference tracks nb over corners (a narrow W=1 copy moved I_clamp by -16/+16 %)
+XMn1 vdz nb n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn2 n1 nb n2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn3 n2 nb n3 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn4 n3 nb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* PMOS DIODE, four units W=1 L=8 (about 0.5 uA each; L=8 for the dead zone's matching)
 XMpd1 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpd2 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpd3 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
