@@ -1,4 +1,4 @@
-det: detector offset, gain against I_clamp dTTO / C_h, clamp and quiescent currents, droop
+det: offset and gain of the two detectors, their clamp and quiescent currents, droop and hold range
 * INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/srr_det.spice
@@ -8,7 +8,8 @@ det: detector offset, gain against I_clamp dTTO / C_h, clamp and quiescent curre
 
 * PARAMETERS
 .param vdd=1.8
-* corner from the supply: 1.62 V is ss_cold, 1.98 V ff_hot, else tt
+* corner from the supply (1.62 V ss_cold, 1.98 V ff_hot, else tt): tank amplitude and common
+* mode, TTO of the f1 sample at -60 dBm, vrst of srr_bias
 .param amp = {vdd < 1.71 ? 0.25 : (vdd > 1.89 ? 0.36 : 0.375)}
 .param cm = {vdd < 1.71 ? 0.95 : (vdd > 1.89 ? 1.6 : 1.3)}
 .param tto = {vdd < 1.71 ? 220n : (vdd > 1.89 ? 160n : 200n)}
@@ -31,8 +32,8 @@ Vrstp vrstp 0 {vr}
 Irm 0 rm 1u
 Xrm rm 0 0 sky130_fd_pr__res_high_po w=0.35 l=32
 
-* tank stand-in: frame 1 (0..2 us) exponential envelopes with equal TTO; frames 2 and 3
-* (2..4, 4..6 us) step envelopes dtto apart, det1 first, then det2 first
+* tank stand-in, the 500 kb/s frame three times: frame 1 envelopes with equal TTO (reaching
+* half their limit at tto); frames 2 and 3 steps dtto apart, det1 first, then det2 first
 Btp tp 0 V = {cm} + 0.5*{amp}*sin(2*pi*{fr}*time)*(
 + u(time-100n)*u(900n-time)*min(1, 0.5*exp((time-100n-{tto})/{tau}))
 + + u(time-1000n)*u(1800n-time)*min(1, 0.5*exp((time-1000n-{tto})/{tau}))
@@ -58,50 +59,46 @@ Xdet1 vddd 0 tp tn en1 rst x2 h1 vrst1 vg vcl vdz vsr srr_det
 Xdet2 vddd 0 tp tn en2 rst x2 h2 vrst2 vg vcl vdz vsr srr_det
 Cw_h1 h1 0 20f ; wire-load estimate (as in srr_front)
 Cw_h2 h2 0 20f ; wire-load estimate (as in srr_front)
-* clamp-current probe: a third detector with h held at 0.45 V
+* clamp-current probe: a third detector on its own bias (its start kicks no shared node),
+* h held at 0.45 V
 Vhp hp 0 0.45
-Xdp vddp 0 pp pn vddp 0 x2 hp vrstp vg vcl vdz vsr srr_det
+Xdbp vddp 0 nb vgp vclp vdzp vsrp srr_det_bias
+Xdp vddp 0 pp pn vddp 0 x2 hp vrstp vgp vclp vdzp vsrp srr_det
 
 * PROBE
-* max step 200 ps (5.5 points a period): 100 ps moves offset_mv by 0.02 mV, gain_err_pct by 0.002
+* max step 200 ps, 5.5 points a period (100 ps: offset_mv within 0.02 mV, gain_err_pct 0.002)
 .csparam mm = {MC_MM_SWITCH}
 
 * CONTROL
 .control
 set num_threads=1
-save h1 h2 i(vhp) i(vrst1) i(vrst2) i(vdd_d) rm xdp.s1 xdp.s2 xdp.r1 xdp.r2
-* a mismatch sample needs frame 1 alone; the nominal run adds the two gain frames
+* a mismatch sample needs frame 1 alone (det_offset); the nominal run adds the gain frames
 if mm gt 0
+  save h1 h2
   tran 200p 2000n 0 200p
 else
+  save h1 h2 i(vhp) i(vrst1) i(vrst2) i(vdd_d) rm xdp.s1 xdp.s2 xdp.r1 xdp.r2
   tran 200p 6000n 0 200p
 end
 meas tran h1a find v(h1) at=950n
 meas tran h1e find v(h1) at=1950n
 meas tran h2e find v(h2) at=1950n
-meas tran icl avg i(vhp) from=1500n to=1950n
-meas tran idz avg i(vhp) from=500n to=950n
-meas tran vs1 avg v(xdp.s1) from=500n to=950n
-meas tran vs2 avg v(xdp.s2) from=500n to=950n
-meas tran vr1 avg v(xdp.r1) from=500n to=950n
-meas tran vr2 avg v(xdp.r2) from=500n to=950n
-meas tran rmv find v(rm) at=50n
 meas tran h1min min v(h1)
 meas tran h2min min v(h2)
-meas tran idd avg i(vdd_d) from=1850n to=1990n
 let offset_mv = (h1e - h2e)*1000
-let iclamp = -icl
-let iq = (vs1 - vr1 + vs2 - vr2)/(rmv/1u)
-let iq_ua = iq*1e6
-let iclamp_ua = iclamp*1e6
-let ratio = iclamp/iq
-let idz_leak_na = -idz*1e9
 let droop_mv = (h1e - h1a)*1000
-let idd_ua = -idd*1e6/2
+let hold_margin_mv = 1000*min(h1min, h2min)
 if mm gt 0
-  let hold_margin_mv = 1000*min(h1min, h2min)
-  print offset_mv iq_ua iclamp_ua droop_mv hold_margin_mv
+  print offset_mv droop_mv hold_margin_mv
 else
+  meas tran icl avg i(vhp) from=1500n to=1950n
+  meas tran idz avg i(vhp) from=500n to=950n
+  meas tran vs1 avg v(xdp.s1) from=500n to=950n
+  meas tran vs2 avg v(xdp.s2) from=500n to=950n
+  meas tran vr1 avg v(xdp.r1) from=500n to=950n
+  meas tran vr2 avg v(xdp.r2) from=500n to=950n
+  meas tran rmv find v(rm) at=50n
+  meas tran idd avg i(vdd_d) from=1850n to=1990n
   meas tran h2f2 find v(h2) at=3950n
   meas tran h1f2 find v(h1) at=3950n
   meas tran h1f3 find v(h1) at=5950n
@@ -114,13 +111,21 @@ else
   meas tran q2 integ i(vrst2) from=2000n to=2100n
   meas tran h1min6 min v(h1)
   meas tran h2min6 min v(h2)
+* C_h from the reset charge, I_clamp from the probe, the difference with its offset removed
   let ch1 = -q1/(h1r - h1b)
   let ch2 = -q2/(h2r - h2b)
   let ch = (ch1 + ch2)/2
+  let iclamp = -icl
+  let iq = (vs1 - vr1 + vs2 - vr2)/(rmv/1u)
   let dh = ((h2f2 - h1f2) - (h2f3 - h1f3))/2
   let dh_ideal = iclamp*175e-9/ch
   let gain_err_pct = 100*(dh/dh_ideal - 1)
   let hold_margin_mv = 1000*min(h1min6, h2min6)
+  let iq_ua = iq*1e6
+  let iclamp_ua = iclamp*1e6
+  let ratio = iclamp/iq
+  let idz_leak_na = -idz*1e9
+  let idd_ua = -idd*1e6/2
   let ch_pf = ch*1e12
   let dh_mv = dh*1000
   let full_mv = iclamp*800e-9/ch*1000

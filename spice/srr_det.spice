@@ -14,7 +14,7 @@ XMpd2 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd
 XMpd3 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpd4 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* CLAMP REFERENCE: 1.05 uA into four units equal to each detector's clamp source
+* CLAMP REFERENCE: about 1 uA into four units equal to each detector's clamp source
 XMpc1 vcl vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpc2 vcl vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMc1 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
@@ -32,7 +32,8 @@ XRsr vse VSS VSS sky130_fd_pr__res_high_po w=0.35 l=240 ; 240 kohm: 0.25 V, the 
 
 * LVT GATE-BIAS REPLICA, one for both detectors (its mismatch is common)
 XMpg vg vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 18 pair devices: I_q about 0.09 uA a detector
+* m copies: one draw, common to both detectors; I_q about 0.09 uA a detector
+XMr vg vg VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=18 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 18 pair devices
 .ends srr_det_bias
 
 * The pair pulls its rectified current from d against the dead-zone source (about 6 I_q):
@@ -60,7 +61,7 @@ Xm1 d gp s1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd
 Xm2 d gn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; weak inversion, 3.9 mV sigma
 
 * DEAD ZONE
-XMz1 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 0.52 uA, 6 I_q
+XMz1 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; about 0.5 uA, 6 I_q
 
 * CLAMP SOURCE, static gate: four units as the reference's; W L = 120 um^2 at Vov about
 * 0.19 V (0.3 % sigma of I_clamp), saturated down to c = 0.2 V (h about 0.3 V)
