@@ -62,6 +62,7 @@ Xm2 d gn s2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 as=1.16 ad=1.16 ps=8.58 pd
 
 * DEAD ZONE
 XMz1 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; about 0.5 uA, 6 I_q
+XMzu d en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: d to VDD at once
 
 * CLAMP SOURCE, static gate: four units as the reference's; W L = 120 um^2 at Vov about
 * 0.19 V (0.3 % sigma of I_clamp), saturated down to c = 0.2 V (h about 0.3 V)
