@@ -14,10 +14,9 @@ XMpd2 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd
 XMpd3 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpd4 vdz vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* CLAMP REFERENCE: about 1.5 uA into four units equal to each detector's clamp source
+* CLAMP REFERENCE: about 1 uA into four units equal to each detector's clamp source
 XMpc1 vcl vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMpc2 vcl vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMpc3 vcl vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMc1 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMc2 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMc3 vcl vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
@@ -29,7 +28,7 @@ XMsu VDD vsr vcl VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 as=0.15 ad=0.15 ps=1.58 p
 XMps1 vsr vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMps2 vsr vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMsr vsr vsr vse VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; as the steering device
-XRsr vse VSS VSS sky130_fd_pr__res_high_po w=0.35 l=290 ; 290 kohm: 0.29 V, the clamp's Vdsat + 0.05 V
+XRsr vse VSS VSS sky130_fd_pr__res_high_po w=0.35 l=240 ; 240 kohm: 0.25 V, the clamp's Vdsat + 0.05 V
 
 * LVT GATE-BIAS REPLICA, one for both detectors (its mismatch is common)
 XMpg vg vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -66,7 +65,7 @@ XMz1 d vdz VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 as=0.29 ad=0.29 ps=2.58 pd=2.
 XMzu d en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: d to VDD at once
 
 * CLAMP SOURCE, static gate: four units as the reference's; W L = 120 um^2 at Vov about
-* 0.23 V, 0.27 % sigma of I_clamp; saturated down to c = 0.25 V (h about 0.35 V)
+* 0.19 V (0.3 % sigma of I_clamp), saturated down to c = 0.2 V (h about 0.3 V)
 XMk1 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMk2 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
 XMk3 c vcl VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=20 as=0.44 ad=0.44 ps=3.58 pd=3.58
@@ -79,11 +78,11 @@ XMsh x vsr c VSS sky130_fd_pr__nfet_01v8 W=4 L=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * HOLD SWITCH
 Xmsw h en x VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt: low leakage hot
 
-* HOLD CAPS: (46 + 0.15)^2 um^2 x 2 fF = 4.26 pF; I_clamp x 800 ns: 0.29 V at tt, 0.32 at ff_hot
-Xch h VSS sky130_fd_pr__cap_mim_m3_1 W=46 L=46
-Xcsp hs VSS sky130_fd_pr__cap_mim_m3_1 W=46 L=46 ; spare, 250 kb/s
+* HOLD CAPS: (37.5 + 0.15)^2 um^2 x 2 fF = 2.83 pF; I_clamp x 800 ns: 0.29 V at tt, 0.37 at ff_hot
+Xch h VSS sky130_fd_pr__cap_mim_m3_1 W=37.5 L=37.5
+Xcsp hs VSS sky130_fd_pr__cap_mim_m3_1 W=37.5 L=37.5 ; spare, 250 kb/s
 
-* RESET AND SPARE SWITCHES: R_on about 1 kohm, R_on C_h = 4 ns (9 ns with the spare) in the 100 ns reset
+* RESET AND SPARE SWITCHES: R_on about 1 kohm, R_on C_h = 2.5 ns against the 100 ns reset
 Xmrst h rst vrst VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xmx h x2 hs VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Xmxr hs x2b vrst VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; parks the spare on vrst
