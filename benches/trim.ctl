@@ -4,8 +4,8 @@
 * The deck that includes this file (inside .control, `.include benches/trim.ctl`) defines:
 *   vb0 .. vb6    DC sources of the bank bits b0 .. b6 (b0 LSB; vdd = unit caps connected)
 *   vtc0 .. vtc5  DC sources of the tail bits tc0 .. tc5 (tc0 LSB)
-*   vs2           s2 (vdd = S2 step: the tail's fixed 1.7 % less)
-*   vq            quench;  vten  tail_en
+*   vs2           s2 (vdd = S2 step: a fixed fraction of the selected tail steered off)
+*   vq            quench;  vten  tail_en (high through every frame while en is high)
 *   iinj          a current source from tank_n into tank_p with "ac 1"
 *   .csparam vddc = {vdd}
 * Optional, set before the include:  set trim_rate = 250  (tau target 200 ns; default
@@ -302,6 +302,12 @@ echo "tail_code = $&tail_code"
 echo "tau_ac_ns = $&tr_tau1"
 echo "tau_ac_ns = $&tr_tau2"
 echo "trim: tau(f2, s2=1) / tau(f1) = $&tr_ratio  ($&tr_n AC runs)"
+* at 250 kb/s the balance is a figure of its own (the rx250 bench re-prints this line)
+if $?trim_rate
+  if $trim_rate = 250
+    echo "tau_ratio = $&tr_ratio"
+  end
+end
 if tau_f2 < 0 | abs(tr_ratio - 1) > 0.1
   echo "trim: CHECK FAILED tau at f2 with the S2 step is not within 10 % of tau at f1"
 end
