@@ -1,7 +1,8 @@
 shrsr9 bank: tuning range and step of the 7-bit bank with the 20 nH coil
 * srr_front with the board; the shared trim (benches/trim.ctl) sets the tail code (the bank's
-* frequencies barely depend on it); then, at the sample bias, a small-signal AC of the tank
-* admittance for each of the 128 bank codes gives its resonance (Im Y = 0).
+* frequencies barely depend on it); then, at the sample bias (the tail flows, as through the
+* whole frame), a small-signal AC of the tank admittance for each of the 128 bank codes gives
+* its resonance (Im Y = 0).
 * Prints: fmin_mhz, fmax_mhz (over all codes), step_mhz: the largest gap between
 * neighbouring code frequencies (sorted) anywhere in 902 .. 928 MHz.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -39,7 +40,7 @@ vb4 b4 0 dc 0
 vb5 b5 0 dc 0
 vb6 b6 0 dc 0
 Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nb srr_front
++ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
 Xb src rf_in tank_p tank_n 0 srr_board
 Rsrc srcv src 50
 vrf srcv 0 dc 0 ac 0
@@ -48,6 +49,13 @@ iinj tank_n tank_p dc 0 ac 1
 .control
 set num_threads=1
 .include benches/trim.ctl
+* the trimmed tail: supply current with the tail on, less with it off (a DC difference)
+dc vten 0 $&vddc $&vddc
+let bk_it = (i(vdd)[0] - i(vdd)[1])*1e6
+let bk_hi = 63 - tail_code
+echo "bank: trimmed tail $&bk_it uA at tail code $&tail_code, spare codes $&tail_code below and $&bk_hi above"
+setplot const
+destroy all
 * resonance of every code, at the trimmed tail code and s2 = 0
 setplot const
 let bk_f = vector(128)

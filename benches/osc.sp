@@ -1,22 +1,11 @@
-shrsr9 osc: trimmed build-up, amplitude and quench decay of the front end at 500 kb/s
-* srr_front with the board (coil 20 nH, Q = 20; match; 50 ohm source), trim by the shared
-* benches/trim.ctl, then one transient of two frames at 500 kb/s:
-*   frame A (0 .. 2000 ns): no tone; a small kick into the tank at each sample start
-*   frame B (2000 .. 4000 ns): the -60 dBm tone at f1 (632 uV open circuit), no kick
-*   Q1 0-100 ns, S1 100-900 (f1), Q2 900-1000, S2 1000-1800 (f2, s2 = 1), C 1800-2000
-* Writes osc_tank.dat: time, v(tank_p) - v(tank_n), the whole transient (for meas/tto.tcl:
-* tau_ns of S1 and S2 of frame A, tto_ns of frame B).
-* Prints: f1_code, f2_code, tail_code, tau_ac_ns (f1; f2 with the S2 step) from the trim;
-*   amp_mv    differential peak in S1 of frame A
-*   decay_db  no tone (Q2 of frame A), then with the tone (Q2 of frame B): 20 log10 of the
-*             peak before the quench over the residual at the end of the 100 ns quench,
-*             residual = max over the last 5 ns of sqrt(v^2 + (w L i)^2), v the differential
-*             tank voltage and i the coil current, each less its mean over the last 10 ns of
-*             the quench (the IA's DC current through the coil is bias, not oscillation).
-* Transient: method=trap (no numerical damping of the growth), max step 10 ps = 1/110 of a
-* period; halving it moves tau by less than 2 % (see the datasheet's run table).
+shrsr9 osc: trimmed build-up, TTO, amplitude, quench decay and bias stillness at 500 kb/s
+* Frame 1 (0 .. 2000 ns) carries the -60 dBm tone at f1; frame 2 (2000 .. 4000 ns) has no
+* tone and a kick at each sample start. tau comes from frame 2, so each sample starts after
+* a whole frame of quench and sample, not from the operating point.
+*   Q1 0-100, S1 100-900 (f1), Q2 900-1000, S2 1000-1800 (f2), C 1800-2000 (ns, + 2000)
+
+* INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.csparam vddc = {vdd}
 .include spice/srr_bias.spice
 .include spice/srr_ia.spice
 .include spice/srr_osc.spice
@@ -25,18 +14,24 @@ shrsr9 osc: trimmed build-up, amplitude and quench decay of the front end at 500
 .include spice/srr_det.spice
 .include spice/srr_front.spice
 .include benches/board.inc
+
+* OPTIONS
+* trap: no numerical damping of the growth (10 ps = 1/110 of a period; see the run table)
 .options method=trap
 
+* PARAMETERS
+.csparam vddc = {vdd}
+
+* FORCE
 Vdd VDD 0 {vdd}
 Iib VDD ibias dc 10u
 Ven en 0 {vdd}
-* frame controls (edges 100 ps, as from the kit's buffers)
+* the tail flows through every frame while en is high: tail_en stays high
+vten tail_en 0 dc {vdd}
 vq quench 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0
 + 1800n 0 1800.1n {vdd} 2100n {vdd} 2100.1n 0 2900n 0 2900.1n {vdd} 3000n {vdd} 3000.1n 0
 + 3800n 0 3800.1n {vdd} 4000n {vdd})
-vten tail_en 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd} 900n {vdd} 900.1n 0 1000n 0 1000.1n {vdd}
-+ 1800n {vdd} 1800.1n 0 2100n 0 2100.1n {vdd} 2900n {vdd} 2900.1n 0 3000n 0 3000.1n {vdd}
-+ 3800n {vdd} 3800.1n 0 4000n 0)
+* the S2 slices are steered off in Q2 and back in C, a quench ahead of the sample
 vs2 s2 0 dc 0 pwl(0 0 900n 0 900.1n {vdd} 1800n {vdd} 1800.1n 0 2900n 0 2900.1n {vdd}
 + 3800n {vdd} 3800.1n 0 4000n 0)
 vdrst det_rst 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 2000n 0 2000.1n {vdd} 2100n {vdd} 2100.1n 0)
@@ -45,7 +40,6 @@ vd1en det1_en 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 900n {vdd} 900.1n 0 2100n 0 210
 vd2en det2_en 0 dc 0 pwl(0 0 1000n 0 1000.1n {vdd} 1800n {vdd} 1800.1n 0 3000n 0 3000.1n {vdd}
 + 3800n {vdd} 3800.1n 0)
 vx2 x2 0 dc 0
-* tail code (DC, set by the trim) and bank bits (set by the trim; f1/f2 frame written below)
 vtc0 tc0 0 dc 0
 vtc1 tc1 0 dc 0
 vtc2 tc2 0 dc 0
@@ -59,24 +53,39 @@ vb3 b3 0 dc 0 pwl(0 0 1n 0)
 vb4 b4 0 dc 0 pwl(0 0 1n 0)
 vb5 b5 0 dc 0 pwl(0 0 1n 0)
 vb6 b6 0 dc 0 pwl(0 0 1n 0)
-
-Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nb srr_front
-Xb src rf_in tank_p tank_n 0 srr_board
-* 50 ohm source: -60 dBm available at f1 from 2000 ns (frame B); ac 0 for the trim
+* 50 ohm source, -60 dBm available at f1 in frame 1 only: the second sine, equal and
+* opposite from 2000 ns (1822 whole periods later), cancels the first
 Rsrc srcv src 50
-vrf srcv 0 dc 0 ac 0 sin(0 632u 911meg 2000n)
-* AC injection for the trim (ac 1) and the kicks of frame A: 16 uA for 0.2 ns = 3.2 fC,
-* about 2 mV on the 1.5 pF tank (well under the 5 mV start of the tau fit, and early enough
-* that the envelope reaches its limit within the 800 ns sample), once the quench switch
-* has opened (srr_osc opens it over about 10 ns after quench falls)
-iinj tank_n tank_p dc 0 ac 1 pwl(0 0 115n 0 115.05n 16u 115.25n 16u 115.3n 0
-+ 1015n 0 1015.05n 16u 1015.25n 16u 1015.3n 0)
+vrf srcv srcw dc 0 ac 0 sin(0 632u 911meg 0)
+vrfx srcw 0 dc 0 sin(0 -632u 911meg 2000n)
+* trim injection (ac 1), and the kicks of frame 2: 16 uA for 0.2 ns (3.2 fC, about 2 mV on
+* the tank, under the 5 mV start of the tau fit), once the quench switch has opened
+iinj tank_n tank_p dc 0 ac 1 pwl(0 0 2115n 0 2115.05n 16u 2115.25n 16u 2115.3n 0
++ 3015n 0 3015.05n 16u 3015.25n 16u 3015.3n 0)
 
+* DUT
+Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
++ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
+Xb src rf_in tank_p tank_n 0 srr_board
+
+* PROBE
+* the DAC's drains (tail, and the slices' node ds) and its gate node nb; the tank and the coil
+
+* CONTROL
 .control
 set num_threads=1
 .include benches/trim.ctl
-* bank frame: f1 code in Q1, S1, C; f2 code in Q2, S2 (both frames)
+* the trim's AC tau for the post (seconds: f1, then f2 with the S2 step)
+echo "$&tau_f1 $&tau_f2" > osc_trim.txt
+* DAC headroom at the trimmed code: tail node less a finger's Vdsat (srr_tail is not drawn,
+* so its devices keep their names in the extracted view too)
+op
+let os_vds = @m.xf.xtail.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let dac_headroom_mv = (v(xf.tail) - os_vds)*1000
+echo "dac_headroom_mv = $&dac_headroom_mv"
+echo "osc: tail node $&v(xf.tail) V, DAC finger Vdsat $&os_vds V, pair source $&v(xf.xosc.src) V"
+setplot const
+* bank frame: f1 code in Q1, S1, C; f2 code in Q2, S2
 let os_c1 = f1_code
 let os_c2 = f2_code
 let os_a0 = vddc*(os_c1 - 2*floor(os_c1/2))
@@ -114,30 +123,34 @@ alter @vb3[pwl] = [ 0 $&os_a3 900n $&os_a3 900.1n $&os_b3 1800n $&os_b3 1800.1n 
 alter @vb4[pwl] = [ 0 $&os_a4 900n $&os_a4 900.1n $&os_b4 1800n $&os_b4 1800.1n $&os_a4 2900n $&os_a4 2900.1n $&os_b4 3800n $&os_b4 3800.1n $&os_a4 4000n $&os_a4 ]
 alter @vb5[pwl] = [ 0 $&os_a5 900n $&os_a5 900.1n $&os_b5 1800n $&os_b5 1800.1n $&os_a5 2900n $&os_a5 2900.1n $&os_b5 3800n $&os_b5 3800.1n $&os_a5 4000n $&os_a5 ]
 alter @vb6[pwl] = [ 0 $&os_a6 900n $&os_a6 900.1n $&os_b6 1800n $&os_b6 1800.1n $&os_a6 2900n $&os_a6 2900.1n $&os_b6 3800n $&os_b6 3800.1n $&os_a6 4000n $&os_a6 ]
-* operating point as at t = 0 (Q1: quench on, tail off)
+* operating point as at t = 0: Q1, quench on, s2 = 0
 alter vq dc = $&vddc
-alter vten dc = 0
 alter vs2 dc = 0
-save v(tank_p) v(tank_n) l.xb.lcoil#branch
-tran 10p 4000n 0 10p
+save v(tank_p) v(tank_n) l.xb.lcoil#branch v(xf.tail) v(xf.xtail.ds) v(xf.nb) i(vdd)
+tran 10p 3825n 0 10p
 let vd = v(tank_p) - v(tank_n)
 let va = abs(vd)
 wrdata osc_tank.dat vd
-meas tran os_amp max va from=100n to=900n
-* guard: the oscillation of S1 and S2 of frame A must be at the trimmed f1 and f2 (a bank
-* frame that did not take would show the code-0 frequency)
-meas tran os_za when vd=0 rise=1 from=700n
-meas tran os_zb when vd=0 rise=101 from=700n
-meas tran os_zc when vd=0 rise=1 from=1600n
-meas tran os_zd when vd=0 rise=101 from=1600n
-let os_f1 = 100/(os_zb - os_za)/1e6
-let os_f2 = 100/(os_zd - os_zc)/1e6
-echo "osc: S1 oscillates at $&os_f1 MHz, S2 at $&os_f2 MHz (frame A)"
+* amplitude: differential peak of frame 2's f1 sample
+meas tran os_amp max va from=2100n to=2900n
 let amp_mv = os_amp*1000
 echo "amp_mv = $&amp_mv"
-* quench decay: peak before the quench, residual at its end (DC bias removed)
+* frequency guard: frame 2's samples must oscillate within 2 MHz of 911 and 919 MHz
+meas tran os_za when vd=0 rise=1 from=2700n
+meas tran os_zb when vd=0 rise=101 from=2700n
+meas tran os_zc when vd=0 rise=1 from=3600n
+meas tran os_zd when vd=0 rise=101 from=3600n
+let os_f1 = 100/(os_zb - os_za)/1e6
+let os_f2 = 100/(os_zd - os_zc)/1e6
+echo "osc: S1 oscillates at $&os_f1 MHz, S2 at $&os_f2 MHz (frame 2)"
+if abs(os_f1 - 911) gt 2 | abs(os_f2 - 919) gt 2
+  echo "osc: ERROR a sample oscillates more than 2 MHz from 911 or 919 MHz"
+  quit 1
+end
+* quench decay: frame 2's Q2 (no tone), then frame 1's Q2 (tone); residual with the coil
+* current, each less its mean over the quench's last 10 ns (the IA's DC is bias)
 let wl = 2*pi*911e6*20e-9
-foreach fr 0 2000
+foreach fr 2000 0
   let t_s0 = $fr*1e-9 + 100e-9
   let t_q0 = $fr*1e-9 + 900e-9
   let t_q1 = $fr*1e-9 + 999.9e-9
@@ -151,5 +164,44 @@ foreach fr 0 2000
   let decay_db = 20*log10(os_pk/os_rs)
   echo "decay_db = $&decay_db"
 end
+* bias stillness: largest move of the DAC's drains, then of nb, within 20 ns after each
+* phase edge, against the mean over the 4.4 ns before it; means over 2.2 ns (two periods)
+* so that the oscillation's ripple does not count
+let os_kd = 0
+let os_kg = 0
+foreach e 100 900 1000 1800 2000 2100 2900 3000 3800
+  let os_t0 = $e*1e-9 - 4.4e-9
+  let os_t1 = $e*1e-9
+  meas tran os_r1 avg v(xf.tail) from=$&os_t0 to=$&os_t1
+  meas tran os_r2 avg v(xf.xtail.ds) from=$&os_t0 to=$&os_t1
+  meas tran os_r3 avg v(xf.nb) from=$&os_t0 to=$&os_t1
+  let os_ed = 0
+  let os_eg = 0
+  let os_j = 0
+  while os_j < 9
+    let os_a0 = $e*1e-9 + os_j*2.2e-9
+    let os_a1 = os_a0 + 2.2e-9
+    meas tran os_m1 avg v(xf.tail) from=$&os_a0 to=$&os_a1
+    meas tran os_m2 avg v(xf.xtail.ds) from=$&os_a0 to=$&os_a1
+    meas tran os_m3 avg v(xf.nb) from=$&os_a0 to=$&os_a1
+    let os_ed = max(os_ed, abs(os_m1 - os_r1))
+    let os_ed = max(os_ed, abs(os_m2 - os_r2))
+    let os_eg = max(os_eg, abs(os_m3 - os_r3))
+    let os_j = os_j + 1
+  end
+  let os_kd = max(os_kd, os_ed)
+  let os_kg = max(os_kg, os_eg)
+  let os_ed = os_ed*1000
+  let os_eg = os_eg*1000
+  echo "osc: edge at $e ns, DAC drains move $&os_ed mV, nb $&os_eg mV"
+end
+let kick_mv = os_kd*1000
+echo "kick_mv = $&kick_mv"
+let kick_mv = os_kg*1000
+echo "kick_mv = $&kick_mv"
+* supply current of the front with ibias, mean over frame 1 (a whole frame)
+meas tran os_idd avg i(vdd) from=0 to=2000n
+let front_ua = -os_idd*1e6
+echo "front_ua = $&front_ua"
 .endc
 .end

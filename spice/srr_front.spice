@@ -2,12 +2,12 @@
 .subckt srr_front VDD VSS rf_in tank_p tank_n ibias en quench tail_en s2
 + tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6 det_rst det1_en det2_en x2 h1 h2 nbc
 * The DAC alone takes nb; the detectors and the comparator (through the nbc port) take the
-* copy. x2, the registered rate, also sets the tail's range and S2 step.
+* copy.
 xbias VDD VSS ibias en nb nbc vrst vbia vcmn srr_bias
 xia   VDD VSS rf_in tank_p vbia quench srr_ia
 xosc  VDD VSS tank_p tank_n tail quench tail_en vcmn srr_osc
 xbank VDD VSS tank_p tank_n b0 b1 b2 b3 b4 b5 b6 srr_bank
-xtail VDD VSS tail tc0 tc1 tc2 tc3 tc4 tc5 s2 x2 nb vcmn srr_tail
+xtail VDD VSS tail tc0 tc1 tc2 tc3 tc4 tc5 s2 nb vcmn srr_tail
 xdet1 VDD VSS tank_p tank_n det1_en det_rst x2 h1 nbc vrst srr_det
 xdet2 VDD VSS tank_p tank_n det2_en det_rst x2 h2 nbc vrst srr_det
 
