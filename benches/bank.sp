@@ -5,8 +5,9 @@ shrsr9 bank: tuning range and step of the 7-bit bank with the 20 nH coil
 * its resonance (Im Y = 0).
 * Prints: fmin_mhz, fmax_mhz (over all codes), step_mhz: the largest gap between
 * neighbouring code frequencies (sorted) anywhere in 902 .. 928 MHz.
+
+* INCLUDE
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.csparam vddc = {vdd}
 .include spice/srr_bias.spice
 .include spice/srr_ia.spice
 .include spice/srr_osc.spice
@@ -16,6 +17,12 @@ shrsr9 bank: tuning range and step of the 7-bit bank with the 20 nH coil
 .include spice/srr_front.spice
 .include benches/board.inc
 
+* PARAMETERS
+.csparam vddc = {vdd}
+* series metal at each tank node (0 as drawn; 0.5 and 1 ohm for the tail range's margin)
+.param rmetal = 0
+
+* FORCE
 Vdd VDD 0 {vdd}
 Iib VDD ibias dc 10u
 Ven en 0 {vdd}
@@ -39,13 +46,18 @@ vb3 b3 0 dc 0
 vb4 b4 0 dc 0
 vb5 b5 0 dc 0
 vb6 b6 0 dc 0
-Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
-Xb src rf_in tank_p tank_n 0 srr_board
 Rsrc srcv src 50
 vrf srcv 0 dc 0 ac 0
 iinj tank_n tank_p dc 0 ac 1
 
+* DUT
+Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
++ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
+Xb src rf_in coil_p coil_n 0 srr_board
+Rm_p coil_p tank_p {max(rmetal, 1m)}
+Rm_n coil_n tank_n {max(rmetal, 1m)}
+
+* CONTROL
 .control
 set num_threads=1
 .include benches/trim.ctl
