@@ -1,9 +1,9 @@
 * srr_bias: every bias current and level of shrsr9, from ibias
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
-* nb, the ibias diode's gate, feeds only the tail DAC (srr_tail) and the static PMOS
-* reference leg here; every block that switches (detectors, comparator, vrst) takes nbc,
-* a copy, so that no edge of theirs reaches the DAC. Junctions: as = ad = 0.29 W,
-* ps = pd = 2 (W + 0.29); nf = 1.
+* nb, the ibias diode's gate, feeds only the tail DAC and the static PMOS reference leg;
+* every block that switches (detectors, comparator, vrst) takes the copy nbc, so no edge
+* of theirs reaches the DAC. Supply with ibias: 24.6 uA at tt, 21.7 at ss_cold, 26.9 at
+* ff_hot. Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
 XMen_p enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; minimum inverter
@@ -36,12 +36,13 @@ XMr_ia vbia vbia VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16
 XMvb_off vbia enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: IA off
 
 * NMOS PAIR GATE BIAS (vcmn)
-* vcmn = VGS of a pair finger, on a triode NMOS whose drop sets the pair's common source:
-* the DAC's Vdsat plus 50 mV or more, and low enough for the pair's drain at ss_cold.
-XMp_cm1 vcmn pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy
-XMp_cm2 vcmn pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy: 4.2 uA, nearer the pair's density
+* vcmn = VGS of a pair finger, on a triode NMOS. The replica runs at a tenth of the pair's
+* density; the triode's drop rises with temperature as the pair's overdrive does, so the
+* pair's common source lands 60 to 80 mV above the DAC's Vdsat at every corner, and low
+* enough for the pair's drains at ss_cold.
+XMp_cm vcmn pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy
 XMr_cm vcmn vcmn vt_r VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; pair finger replica
-XMa_cm vt_r vcmn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; triode: the common source's level
+XMa_cm vt_r vcmn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; triode: DAC drains at Vdsat + 60 to 80 mV over corners
 XMcm_off vcmn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: pair gates to VSS
 
 * RESET LEVEL (vrst)
