@@ -2,9 +2,10 @@
 .subckt srr_tail VDD VSS tail c0 c1 c2 c3 c4 c5 s2 nb vcmn
 * I = I_base + code x I_lsb. Every finger is W=1 L=1.2 on nb: a narrow finger's current
 * moves with the corner (-15 % at ss_cold, +13 % at ff_hot), as the pairs' need does.
-* Every two fingers carry an S2 slice that s2 steers to a dummy near the tail's voltage,
-* so the S2 step is a fixed fraction of the selected tail at every code. Nothing opens
-* while en is high. Fingers are m copies of one unit (exact ratios; the DAC's mismatch is
+* Every two fingers carry an S2 slice (4.2 % of theirs) that s2 steers to a dummy at the
+* tail's voltage: the S2 step is 4 % of the selected tail at every code, which balances
+* tau(f2) against tau(f1) within 7 % at both rates (the coil loses 1.75 % less at f2, and
+* the bank's switches less at the f2 code). Nothing opens while en is high. Fingers are m copies of one unit (exact ratios; the DAC's mismatch is
 * not simulated). Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29).
 
 * BASE
