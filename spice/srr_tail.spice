@@ -2,7 +2,7 @@
 .subckt srr_tail VDD VSS tail c0 c1 c2 c3 c4 c5 s2 nb vcmn
 * I = I_base + code x I_lsb. Every finger is W=1 L=1.2 on nb: a narrow finger's current
 * moves with the corner (-15 % at ss_cold, +13 % at ff_hot), as the pairs' need does.
-* Every two fingers carry an S2 slice (4.2 % of theirs) that s2 steers to a dummy at the
+* Every two fingers carry an S2 slice (4.2 % of theirs; bit 0 half of one) that s2 steers to a dummy at the
 * tail's voltage: the S2 step is 4 % of the selected tail at every code, which balances
 * tau(f2) against tau(f1) within 7 % at both rates (the coil loses 1.75 % less at f2, and
 * the bank's switches less at the f2 code). Nothing opens while en is high. Fingers are m copies of one unit (exact ratios; the DAC's mismatch is
@@ -13,10 +13,13 @@ XMb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 m=58 as=0.29 ad=0.29 ps=2.
 XMbs ds nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.2 m=29 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; its slices, one per two fingers
 
 * BINARY BITS
-XMu0 d0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; I_lsb, 2.9 uA at tt (its 0.1 uA slice left out)
+XMu0 d0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 m=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; I_lsb, 2.9 uA at tt
+XMus0a e0 nb f0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; half a slice: two in series
+XMus0b f0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; (one L=16.4 device bins badly when cold)
 XS0 tail c0 d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; switch
+XSs0 ds c0 e0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; slice switch
 XMu1 d1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 m=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 2 fingers
-XMus1 e1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1 slices
+XMus1 e1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8.2 m=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; 1 slice
 XS1 tail c1 d1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 ; switch, < 5 mV
 XSs1 ds c1 e1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; slice switch
 XMu2 d2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 4 fingers
