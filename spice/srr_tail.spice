@@ -43,8 +43,8 @@ XSs5 ds c5 e5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 
 * In S1 the slices, the dummy and the tail are one node and the follower's drain is open;
 * in S2 the slices leave through the follower, sized so that the dummy sits at the tail's
 * voltage: the slices' drains do not move at either edge.
-XMsa tail s2b ds VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; slices to the tail, 5 mV
-XMsb dmy s2 ds VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; slices to the dummy, 5 mV
+XMsa tail s2b ds VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slices to the tail: small, for little charge into ds
+XMsb dmy s2 ds VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; slices to the dummy
 XMsd tail s2b dmy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; dummy held on the tail in S1
 XMdf fd vcmn dmy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; dummy follower: a pair finger's VGS at the slices' current
 XMfd VDD s2 fd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; follower's drain, closed in S2
