@@ -122,7 +122,7 @@ vd2en det2_en 0 dc 0
 vx2 x2 0 dc [expr {$rate_bit ? "{vdd}" : 0}]
 [code_sources tc 0 6][code_sources b 0 7]
 Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nb srr_front
++ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
 Xb src rf_in tank_p tank_n 0 srr_board
 Rsrc srcv src 50
 vrf srcv 0 dc 0

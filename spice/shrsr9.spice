@@ -42,6 +42,6 @@ xbcl  s_cmp_lat  VSS VSS VDD VDD cmp_lat  sky130_fd_sc_hd__buf_1
 xbdat s_data     VSS VSS VDD VDD data     sky130_fd_sc_hd__buf_2
 xbval s_valid    VSS VSS VDD VDD valid    sky130_fd_sc_hd__buf_2
 xfront VDD VSS rf_in tank_p tank_n ibias en quench tail_en s2
-+ tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6 det_rst det1_en det2_en x2 h1 h2 nb srr_front
-xcmp VDD VSS h1 h2 cmp_en cmp_lat cmp_out nb srr_cmp
++ tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6 det_rst det1_en det2_en x2 h1 h2 nbc srr_front
+xcmp VDD VSS h1 h2 cmp_en cmp_lat cmp_out nbc srr_cmp
 .ends shrsr9
