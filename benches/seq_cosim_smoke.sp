@@ -97,7 +97,7 @@ let err = err + (abs(qf2 - 1000.5) gt 0.5) + (abs(qr2 - 1800.5) gt 0.5)
 let err = err + (abs(lr - 1900.5) gt 0.5)
 let err = err + (abs((d1_rise - rst_fall) * 1e9) gt 1) + (abs((d1_fall - q_rise1) * 1e9) gt 1)
 let err = err + (abs((d2_rise - q_fall2) * 1e9) gt 1) + (abs((d2_fall - q_rise2) * 1e9) gt 1)
-let err = err + (abs((s2_rise - q_fall2) * 1e9) gt 1) + (abs((te_rise - t0) * 1e9 - 0.5) gt 0.5)
+let err = err + (abs((s2_rise - q_rise1) * 1e9) gt 1) + (abs((te_rise - t0) * 1e9 - 0.5) gt 0.5)
 let err = err + (abs((ce_rise - q_rise2) * 1e9) gt 1)
 let err = err + (abs(vr - 3950.5) gt 0.5) + (abs(vw - 50) gt 0.5) + (abs(dr - 3950.5) gt 0.5)
 let err = err + (valid_f1 gt 0.1) + (x2_max gt 0.1) + (te_min lt 1.7)

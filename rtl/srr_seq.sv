@@ -5,7 +5,7 @@
 //
 //   u  0 .. 1   Q1  quench = 1, bank = f1, det_rst = 1 (both detectors)
 //   u  2 .. 17  S1  quench = 0, s2 = 0, bank = f1, det1_en = 1
-//   u 18 .. 19  Q2  quench = 1, bank = f2, both detectors hold
+//   u 18 .. 19  Q2  quench = 1, s2 = 1, bank = f2, both detectors hold
 //   u 20 .. 35  S2  quench = 0, s2 = 1 (S2 step, DR1), bank = f2, det2_en = 1
 //   u 36 .. 39  C   quench = 1, bank = f1, cmp_en = 1 from 36 N,
 //                   cmp_lat = 1 from 38 N, data and valid at cycle 39 N
@@ -114,7 +114,7 @@ module srr_seq (
       u <= u_n;        sub <= sub_n;
       quench  <= !(in_s1 || in_s2);
       tail_en <= 1'b1;
-      s2      <= in_s2;
+      s2      <= in_q2 || in_s2;
       bank    <= (in_q2 || in_s2) ? f2_n : f1_n;
       det_rst <= (u_n < 6'(U_S1));
       det1_en <= in_s1;

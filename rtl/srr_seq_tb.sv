@@ -71,7 +71,7 @@ module srr_seq_tb;
       n = m_n; k = m_k;
       e_quench  = !((k >= 2*n && k < 18*n) || (k >= 20*n && k < 36*n));
       e_tail_en = 1;
-      e_s2      = (k >= 20*n && k < 36*n);
+      e_s2      = (k >= 18*n && k < 36*n);
       e_det_rst = (k < 2*n);
       e_det1    = (k >= 2*n && k < 18*n);
       e_det2    = (k >= 20*n && k < 36*n);
