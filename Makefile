@@ -30,8 +30,7 @@ CROSSINGS := x_tt_cold_hv,x_ss_cold_hv,x_ff_cold_hv,x_ff_hot_lv,x_tt_cold_lv,x_s
 crossings: logic
 	signoff sim signoff/crossings.toml bank det cmp --corner $(CROSSINGS) --samples 0 -j 6 \
 	  --out build/crossings
-	signoff sim signoff/metal.toml bank --corner tt,ss_cold,ff_hot -D ohm=0.5 -j 3 --out build/metal_0p5
-	signoff sim signoff/metal.toml bank --corner tt,ss_cold,ff_hot -D ohm=1 -j 3 --out build/metal_1
+	signoff sim $(CONFIG) bank --corner tt,ss_cold,ff_hot --at rmetal=0.5,1 -j 6 --out build/metal
 
 # outside CI: rx500 at tt with 5 fixed mismatch seeds
 mismatch: logic
