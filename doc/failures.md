@@ -134,3 +134,77 @@ named here are in the datasheet's run table or in the README's results.
   Fix: benches/ngspice_log.tcl takes a failed stepping method as a warning only when a later
   line says that the next method completed; tests/nglog.test holds that log and a real log
   in which every method fails. The same run then trimmed (codes 73 / 64 / 5) and went on.
+
+### srr_osc, srr_tail, srr_bias (bias continuity, S2 step, range)
+- **Floating S2 dummy.** The slices' drains jumped 240 mV at the s2 edge. Cause: the dummy
+  follower floated in S1. Fix: the dummy is tied to the tail in S1; in S2 a follower on vcmn
+  holds it within 20 mV of the tail.
+- **DAC in triode, again.** Tail node 0.151 V against a Vdsat of 0.181 V, 52 mV across the
+  W=4 tail switch. Fix: a 24 um tail switch and the vcmn replica retuned: 62 to 81 mV of
+  headroom at the three corners (osc, signoff sim, schematic).
+- **S2 slice fraction.** 5 % overcompensated (AC ratio 1.097 at tt); 3.6 % left 0.90 at
+  250 kb/s at ss_cold and ff_hot. Cause: the bank switches' loss differs between the f1 and
+  f2 codes, and so the step needed differs by corner. Fix: 4 %, 0.94 to 1.07 at both rates.
+- **Kit bin at -40 C.** A W=0.42 L=19.5 slice gave a fatal BSIM bin (negative Pclm) and the
+  operating point failed. Fix: slices at L <= 12; bit 0's half slice is two in series.
+- **osc over its time limit.** About 190 separate DAC devices took the osc run past 20
+  minutes. Fix: the DAC's fingers as m copies (their mismatch is not simulated); 756 to
+  850 s a corner.
+- **Bias kick at frame edges (open: bias_kick).** kick_mv 58 / 22 / 34 mV on the DAC drains
+  and 5.1 / 1.2 / 2.2 mV on nb at tt / ss_cold / ff_hot (osc, schematic) against 5 and
+  0.5 mV. Cause: the drains are the pairs' common source, which follows the tank's common
+  mode; the bank's switches change code with 100 ps edges at the Q2 and C starts and pull it
+  down 210 mV. Attempts: (1) the follower lengthened to L=1.3: nb's kick at ss_cold 0.46 mV
+  but the slices' drains left the tail by more than 20 mV; (2) L=1.15: drains within 20 mV,
+  nb 1.2 mV; (3) a cascode on the tail: no room at ss_cold (tank common mode 0.79 V). The
+  kick settles inside the quench: tau_err_pct is 6.2 % at most.
+- **Tail range over the whole specified range (open: tail_range).** No code at tt and ff at
+  -40 C, 1.98 V (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V (code 63 too
+  slow), nor with 0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the
+  tail needed moves about 2.3 times with temperature (150 uA cold and high supply, 340 to
+  370 uA hot and low supply) while the DAC's fingers follow only the process. Attempts: (1)
+  I_lsb 2.9 uA (1.2 % of the tt tail) with 58 base fingers: 23 spare codes at tt; (2) L=2
+  fingers: LSB better, range worse (ss_cold at code 6, 250 kb/s below code 0); (3) estimate
+  of a reference rising as T^1.5 to T^2 (constant-gm cell): not built.
+- **LSB over the whole code range (open: tail_lsb).** Within +-10 % only over codes 14 to
+  43 at tt. Cause: the tail node falls 137 mV over the codes and the fingers sit 60 to 140 mV
+  above Vdsat. Attempt: L=2 fingers, +-14 %, reverted.
+- **Front power (open: power).** 340 uA (0.612 mW) at tt without the logic, against
+  0.56 mW. Cause: the tail trims to 235 uA at tt for 274 mV of amplitude at ss_cold; a
+  wider pair needs less tail but gives less amplitude.
+
+### srr_det
+- **Holding detector's clamp source collapsed.** 15 to 25 mV kick on the shared clamp gate,
+  4 mV offset and -3.4 % gain. Fix: the source returns open and d is pulled to VDD when en
+  falls.
+- **Pair W=8.** The gate saw half the tank swing and nothing triggered at tt. Fix: W=4.
+- **Dead zone at 10 I_q.** No discharge at ff_hot with 20 fF gate couplings. Fix: 30 fF
+  couplings, dead zone about 6 I_q.
+- **C_h 34 x 34 um.** 452 mV in 800 ns at ff_hot, over the 0.45 V budget. Fix: 37.5 um.
+- **Narrow reference copy.** I_clamp moved -16 / +16 % over corners. Fix: four W=4 L=2
+  units in series, 1.015 to 1.048 uA.
+- **Clamp matching (open: det_clamp_match).** The two detectors' clamp currents differ by
+  0.52 % sigma (40 seeds, own deck at tt) against 0.4 %. Attempts: (1) I_clamp 1.5 uA with
+  C_h 46 um: 0.39 %, but the 50-sample offset grew to -4.2 / +4.4 mV and ss_cold's gain error
+  to -2.3 %; (2) two strings of two W=3 L=20 in series: 3.6 % gain error at ff_hot and 2 pF
+  of gate; (3) a diode clamp on d's high level: worse offset. The row that this budget
+  serves, det_offset, is met (tt -3.9 / +3.8 mV, ff_hot -4.0 / +4.4 mV, 50 samples).
+
+### Layout
+- **Bank Q from the fixed capacitors' gates.** bank_q 97.2 to 98.9 against 100 (RC
+  extraction, srr_bank.toml); the receiver's trim at tt went from tail code 23 to 55. Cause:
+  each 3.13 um fixed finger's gate was contacted at one end, about 227 ohm a finger, 1.30 ohm
+  from each tank port to its 184 gates, in series with about 1 pF. Fix: see the bank's
+  second drawing below.
+- **Drawn wiring lowered the bank's range.** The trim failed at tt on the first extraction
+  ("the bank's highest frequency is below the target"). Cause: the fixed blocks and stripes
+  add about 0.3 pF across the tank. Fix: fewer fixed fingers (the schematic alone now runs
+  high, so --schematic bank runs no longer mean anything).
+- **RC-extracted bank too slow to simulate.** About 32,000 resistors and 1,257 unmerged
+  fingers: 0.25 to 0.5 s an AC point, hours a corner for the bank bench. Fix: the receiver's
+  benches take Magic's C-only extraction with the fingers merged and the RC extraction's tank
+  resistance back-annotated (layout/reduce_ext.tcl): bank bench 64 s at tt.
+- **Extracted oscillator core has less gain.** Excess gain 12.7 % against 18.2 % on the
+  schematic at a 230 uA tail (osc_core, tt). Cause: about 2.2 points from resistance, mostly
+  the PMOS pair's gate poly contacted at one end (about 444 ohm a finger), and about 3.3
+  points from capacitance on the NMOS gates. Not mended: the trim takes more tail.
