@@ -187,7 +187,7 @@ proc dev {k nets x0 y0} {
         }
     } elseif {[string match *res* $type]} {
         lassign $nets na nb
-        # contacts by segment (x), bottom and top; links alternate top, bottom, ...
+        # contacts by segment (x), bottom and top; links alternate bottom, top, ...
         set segs {}
         foreach v [lsort -real -index 0 [rects $g viali]] {
             lassign $v a b c d
@@ -203,14 +203,16 @@ proc dev {k nets x0 y0} {
             set xa [lindex $xs $i]; set xb [lindex $xs [expr {$i+1}]]
             set ya [lsort -real [dict get $bysx $xa]]
             set ytop [lindex $ya end]; set ybot [lindex $ya 0]
-            set y [expr {$i % 2 == 0 ? $ytop : $ybot}]
+            set y [expr {$i % 2 == 0 ? $ybot : $ytop}]
             r metal1 [expr {$xa-0.125}] [expr {$y-0.5}] [expr {$xb+0.125}] [expr {$y+0.5}]
         }
-        set ybot [lindex [lsort -real [dict get $bysx [lindex $xs 0]]] 0]
-        term $na [lindex $xs 0] $ybot m2
-        term $nb [lindex $xs end] $ybot m2
+        set ytop [lindex [lsort -real [dict get $bysx [lindex $xs 0]]] end]
+        term $na [lindex $xs 0] $ytop m2
+        term $nb [lindex $xs end] $ytop m2
     } elseif {[string match *cap_mim* $type]} {
+        global OBS
         lassign $nets nt nbt
+        lappend OBS [list [expr {$x0-0.6}] [expr {$y0-0.6}] [expr {$x0+$bx2-$bx1+0.6}] [expr {$y0+$by2-$by1+0.6}]]
         lassign [lindex [rects $g mimcapcontact] 0] a b c d
         set tx [expr {$ox+($a+$c)/2.0}]
         set ty [expr {$oy+$d}]
@@ -238,7 +240,8 @@ proc tap {kind net x0 y0} {
     return [list [expr {$x0+0.6}] [expr {$y0+1.0}]]
 }
 
-# ROWS: an item is {kind nets} or {gap um} or {ptap|ntap net}; a row is centred on x = 0
+# ROWS: an item is {kind nets} or {gap um} or {ptap|ntap net}; a row is centred on x = 0,
+# its items aligned at the top
 proc width {it} {
     global KIND
     lassign $it k n
@@ -266,8 +269,9 @@ proc mirror {items} {
 }
 set CHAN {}
 set ROWTOP 0.0
+set OBS {}
 proc row {items sp {well 0}} {
-    global TERMS CHAN ROWTOP
+    global TERMS CHAN ROWTOP OBS
     set TERMS {}
     set w 0.0; set h 0.0
     foreach it $items { set w [expr {$w+[width $it]+$sp}]; set h [expr {max($h,[height $it])}] }
@@ -275,7 +279,7 @@ proc row {items sp {well 0}} {
     set y0 [expr {$ROWTOP+1.0}]
     foreach it $items {
         lassign $it k n
-        set yc [expr {$y0+($h-[height $it])/2.0}]
+        set yc [expr {$y0+$h-[height $it]}]
         if {$k eq "ptap"} { tap p $n $x $yc } elseif {$k eq "ntap"} { tap n $n $x $yc } elseif {$k ne "gap"} { dev $k $n $x $yc }
         set x [expr {$x+[width $it]+$sp}]
     }
@@ -293,35 +297,44 @@ proc row {items sp {well 0}} {
         switch $k {
             m2 { v1 $tx $ty; r metal2 [expr {$tx-0.07}] $ty [expr {$tx+0.07}] $yt; v2 $tx $yt }
             b3 { v2 $tx $ty; r metal2 [expr {$tx-0.07}] $ty [expr {$tx+0.07}] $yt; v2 $tx $yt }
-            t4 { r metal4 [expr {$tx-0.5}] $ty [expr {$tx+0.5}] $yt; v3 $tx $yt }
+            t4 { r metal4 [expr {$tx-0.5}] $ty [expr {$tx+0.5}] $yt; v3 $tx $yt
+                 lappend OBS [list [expr {$tx-1.1}] $ty [expr {$tx+1.1}] [expr {$yt+0.6}]] }
         }
     }
     dict for {n yt} $tracks {
         set xs [lmap t $TERMS {if {[lindex $t 0] eq $n} {lindex $t 1} else continue}]
-        lappend CHAN [list $n $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        lappend CHAN [list $n $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
     }
     set ROWTOP [expr {$base+[llength $nets]*0.8}]
 }
 
 # NETS: det1's own nets start det1_ (det1_en is a port) or 1:, det2's det2_ or 2:
-# MIMS: spare and hold cap outside, couplings inside; middle left free for the shared trunks
-set m1 [list {ch {1:hs VSS}} {gap 2.0} {ch {h1 VSS}} {gap 2.0} \
-    {cg {1:gp tank_p}} {cs {1:s1 tank_n}} {cs {1:s2 tank_p}} {cg {1:gn tank_n}}]
-row [concat $m1 {{gap 16.0}} [mirror $m1]] 2.0
-
-# POLY RESISTORS: 4 x 27 um gate feeds, 2 x 16 um source returns, 8 x 30 um steering reference
-set r1 [list {rg {vg 1:gp}} {rs {1:s1 1:r1}} {rs {1:s2 1:r2}} {rg {vg 1:gn}}]
-row [concat $r1 {{ptap VSS} {rsr {vse VSS}} {ptap VSS}} [mirror $r1]] 1.5
-
-# CLAMP SOURCES, common centroid: det1 A, det2 B, reference C; A B C C B A over B A C C A B
 proc taps {items t} {
     set net [expr {$t eq "ptap" ? "VSS" : "VDD"}]
     set out [list [list $t $net]]
     foreach it $items { lappend out $it [list $t $net] }
     return $out
 }
-row [taps {{nk {1:c vcl VSS}} {nk {2:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS}} {nk {2:c vcl VSS}} {nk {1:c vcl VSS}}} ptap] 1.2
+
+# HOLD MIMS: spare outside, hold cap inside; the shared bias above the gap between them
+set m1 [list {ch {1:hs VSS}} {gap 2.0} {ch {h1 VSS}}]
+row [concat $m1 {{gap 12.0}} [mirror $m1]] 2.0
+
+# CLAMP SOURCES, common centroid: det1 A, det2 B, reference C; B A C C A B under A B C C B A
 row [taps {{nk {2:c vcl VSS}} {nk {1:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS}} {nk {1:c vcl VSS}} {nk {2:c vcl VSS}}} ptap] 1.2
+row [taps {{nk {1:c vcl VSS}} {nk {2:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS}} {nk {2:c vcl VSS}} {nk {1:c vcl VSS}}} ptap] 1.2
+
+# NMOS ROW, per detector from the outside: spare, hold and reset switches, steering pair;
+# then the rectifier pair with its couplings and bias resistors close by (their nets carry
+# the tank's swing: short and apart from the others); in the middle the reference chain,
+# steering reference with its 240 kohm, and the LVT replica (18 fingers)
+set n1 [list {ptap VSS} {ni {1:x2b x2 VSS}} {nr {1:hs 1:x2b vrst}} {nr {h1 x2 1:hs}} {nr {h1 det_rst vrst}} \
+    {nw {h1 det1_en 1:x}} {ns {1:x vsr 1:c}} {ns {VDD 1:d 1:c}} {ptap VSS} \
+    {rs {1:s1 1:r1}} {rg {vg 1:gp}} {cg {1:gp tank_p}} {cs {1:s1 tank_n}} {ptap VSS} \
+    {ne {1:r1 det1_en VSS}} {nl {1:d 1:gp 1:s1}} {nl {1:d 1:gn 1:s2}} {ne {1:r2 det1_en VSS}} {ptap VSS} \
+    {cs {1:s2 tank_p}} {cg {1:gn tank_n}} {rg {vg 1:gn}} {rs {1:s2 1:r2}}]
+row [concat $n1 {{ptap VSS} {nn {vdz nb b:n1}} {nn {b:n1 nb b:n2}} {nn {b:n2 nb b:n3}} {nn {b:n3 nb VSS}} {ptap VSS} \
+    {nsu {VDD vsr vcl}} {ns {vsr vsr vse}} {ptap VSS} {rsr {vse VSS}} {ptap VSS} {nl18 {vg vg VSS}} {ptap VSS}} [mirror $n1]] 1.2
 
 # PMOS ROW: the detectors' dead-zone sources among the bias's W=1 L=8 units
 # (vdz diodes at the ends and middle), and each detector's small switches outside
@@ -330,61 +343,77 @@ row [concat $p1 [lrange [taps {{pl {vdz vdz VDD}} {pl {vsr vdz VDD}} {pl {vcl vd
     {pl {vdz vdz VDD}} {pl {vg vdz VDD}} {pl {vdz vdz VDD}} \
     {pl {2:d vdz VDD}} {pl {vcl vdz VDD}} {pl {vsr vdz VDD}} {pl {vdz vdz VDD}}} ntap] 1 end-1] [mirror $p1]] 1.2 1
 
-# NMOS ROW: per detector the pair, its source switches, steering pair, hold, reset and spare
-# switches; the reference chain, steering reference and LVT replica in the middle
-set n1 [list {ptap VSS} {ni {1:x2b x2 VSS}} {nr {1:hs 1:x2b vrst}} {nr {h1 x2 1:hs}} {nr {h1 det_rst vrst}} \
-    {nw {h1 det1_en 1:x}} {ns {1:x vsr 1:c}} {ns {VDD 1:d 1:c}} {ptap VSS} \
-    {ne {1:r1 det1_en VSS}} {nl {1:d 1:gp 1:s1}} {nl {1:d 1:gn 1:s2}} {ne {1:r2 det1_en VSS}}]
-row [concat $n1 {{ptap VSS} {nn {vdz nb b:n1}} {nn {b:n1 nb b:n2}} {nn {b:n2 nb b:n3}} {nn {b:n3 nb VSS}} {ptap VSS} \
-    {nsu {VDD vsr vcl}} {ns {vsr vsr vse}} {nl18 {vg vg VSS}} {ptap VSS}} [mirror $n1]] 1.2
-
-# TRUNKS: m4, det1's nets left, det2's right, the rest in the middle
-set XL 1e9; set XR -1e9
-foreach c $CHAN { lassign $c n y a b; set XL [expr {min($XL,$a)}]; set XR [expr {max($XR,$b)}] }
-set XL [expr {$XL-2.0}]; set XR [expr {$XR+2.0}]
+# TRUNKS: an m4 trunk joins a net's tracks in several channels, placed at the first free
+# place nearest the middle of its terminals; det2's at the mirror of det1's
 set ports {VDD VSS tank_p tank_n det1_en det2_en det_rst x2 h1 h2 vrst nb}
+set TRK {}
+proc free {x y1 y2} {
+    global OBS TRK
+    foreach o $OBS {
+        lassign $o a b c d
+        if {$x > $a-0.2 && $x < $c+0.2 && $y2 > $b-0.5 && $y1 < $d+0.5} { return 0 }
+    }
+    foreach t $TRK {
+        lassign $t tx a b
+        if {abs($x-$tx) < 1.0 && $y2 > $a-0.5 && $y1 < $b+0.5} { return 0 }
+    }
+    return 1
+}
+proc chans {n} {
+    global CHAN
+    return [lmap c $CHAN {if {[lindex $c 0] eq $n} {set c} else continue}]
+}
+proc trunk {n x} {
+    global TRK ports
+    set cs [chans $n]
+    set ys [lmap c $cs {lindex $c 1}]
+    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+    lappend TRK [list $x $y1 $y2]
+    foreach c $cs {
+        lassign $c n y a b
+        track $y [expr {min($a,$x)-0.2}] [expr {max($b,$x)+0.2}]
+        v3 $x $y
+    }
+    r metal4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2
+    if {$n in $ports} { lbl $n metal4 [expr {$x-0.2}] [expr {$y2-0.6}] [expr {$x+0.2}] [expr {$y2+0.2}] }
+}
+proc place_trunk {n} {
+    set cs [chans $n]
+    set ys [lmap c $cs {lindex $c 1}]
+    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+    set xs [lsort -real [concat {*}[lmap c $cs {lindex $c 4}]]]
+    set xm [expr {round([lindex $xs [expr {[llength $xs]/2}]]*10)/10.0}]
+    for {set k 0} {$k < 400} {incr k} {
+        foreach x [list [expr {$xm-$k*0.5}] [expr {$xm+$k*0.5}]] {
+            if {[free $x $y1 $y2]} { return $x }
+        }
+    }
+    error "no place for the trunk of $n"
+}
 set nets [lsort -unique [lmap c $CHAN {lindex $c 0}]]
-set il 0; set ir 0; set im 0
-set mids {}
 foreach n $nets {
-    set cs [lmap c $CHAN {if {[lindex $c 0] eq $n} {set c} else continue}]
-    if {[llength $cs] < 2} {
+    set cs [chans $n]
+    if {[llength $cs] == 1} {
         lassign [lindex $cs 0] n y a b
         track $y [expr {$a-0.2}] [expr {$b+0.2}]
         if {$n in $ports} { lbl $n metal3 [expr {$a-0.2}] [expr {$y-0.2}] [expr {$a+0.6}] [expr {$y+0.2}] }
-        continue
     }
-    if {[string match det1_* $n] || [string match 1:* $n] || $n eq "h1"} {
-        set tx [expr {$XL-$il*1.0}]; incr il
-    } elseif {[string match det2_* $n] || [string match 2:* $n] || $n eq "h2"} {
-        set tx [expr {$XR+$ir*1.0}]; incr ir
-    } else {
-        lappend mids $n
-        continue
-    }
-    set ys {}
-    foreach c $cs {
-        lassign $c n y a b
-        track $y [expr {min($a,$tx)-0.2}] [expr {max($b,$tx)+0.2}]
-        v3 $tx $y
-        lappend ys $y
-    }
-    r metal4 [expr {$tx-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$tx+0.2}] [tcl::mathfunc::max {*}$ys]
-    if {$n in $ports} { lbl $n metal4 [expr {$tx-0.2}] [expr {[lindex $ys 0]-0.2}] [expr {$tx+0.2}] [expr {[lindex $ys 0]+0.6}] }
 }
-set nm [llength $mids]
-foreach n $mids {
-    set tx [expr {($im-($nm-1)/2.0)*1.0}]; incr im
-    set cs [lmap c $CHAN {if {[lindex $c 0] eq $n} {set c} else continue}]
-    set ys {}
-    foreach c $cs {
-        lassign $c n y a b
-        track $y [expr {min($a,$tx)-0.2}] [expr {max($b,$tx)+0.2}]
-        v3 $tx $y
-        lappend ys $y
-    }
-    r metal4 [expr {$tx-0.2}] [tcl::mathfunc::min {*}$ys] [expr {$tx+0.2}] [tcl::mathfunc::max {*}$ys]
-    if {$n in $ports} { lbl $n metal4 [expr {$tx-0.2}] [expr {[lindex $ys end]-0.6}] [expr {$tx+0.2}] [expr {[lindex $ys end]+0.2}] }
+# det1's nets and their det2 mirrors first, then the shared ones
+foreach n $nets {
+    if {[llength [chans $n]] < 2} continue
+    if {!([string match det1_* $n] || [string match 1:* $n] || $n eq "h1")} continue
+    set x [place_trunk $n]
+    set m [string map {det1_ det2_ h1 h2 1: 2:} $n]
+    trunk $n $x
+    set cs [chans $m]
+    set ys [lmap c $cs {lindex $c 1}]
+    if {[free [expr {-$x}] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]} { trunk $m [expr {-$x}] } else { trunk $m [place_trunk $m] }
+}
+foreach n $nets {
+    if {[llength [chans $n]] < 2} continue
+    if {[string match det* $n] || [string match {[12]:*} $n] || $n in {h1 h2}} continue
+    trunk $n [place_trunk $n]
 }
 
 cellname delete scratch
