@@ -285,12 +285,36 @@ proc row {items sp {well 0}} {
     }
     set top [expr {$y0+$h+0.6}]
     if {$well} { r nwell [expr {-($w-$sp)/2.0-0.6}] [expr {$y0-0.6}] [expr {($w-$sp)/2.0+0.6}] [expr {$y0+$h+0.2}] }
-    # channel: one m3 track a net, 0.8 um apart
+    # channel: one m3 track a net, 0.8 um apart; det2's nets on det1's tracks (mirror), the
+    # pair's nets lowest, in-phase ones side by side
     set nets [lsort -unique [lmap t $TERMS {lindex $t 0}]]
+    # a pair shares a track only where det1's terminals are all left and det2's all right
+    set key [dict create]
+    foreach n $nets {
+        set xs [lmap t $TERMS {if {[lindex $t 0] eq $n} {lindex $t 1} else continue}]
+        set k [string map {det2_ det1_ h2 h1 2: 1:} $n]
+        if {$k ne $n && [tcl::mathfunc::min {*}$xs] < 0.5} { set k $n }
+        if {$k ne $n || [string match det2_* $n] || [string match 2:* $n] || $n eq "h2"} {
+        } elseif {[tcl::mathfunc::max {*}$xs] > -0.5} { set k "~$n" }
+        dict set key $n $k
+    }
+    foreach n $nets {
+        set k [dict get $key $n]
+        if {[string index $k 0] eq "~"} {
+            dict set key $n [string range $k 1 end]
+            set m [string map {det1_ det2_ h1 h2 1: 2:} [string range $k 1 end]]
+            if {[dict exists $key $m]} { dict set key $m $m }
+        }
+    }
+    set keys [lsort -unique [dict values $key]]
+    set first [lmap k {1:gp 1:s2 1:c 1:d 1:s1 1:gn} {if {$k in $keys} {set k} else continue}]
+    set keys [concat $first [lmap k $keys {if {$k in $first} continue else {set k}}]]
     set base [expr {$top+0.8}]
-    set i 0
     set tracks [dict create]
-    foreach n $nets { dict set tracks $n [expr {$base+$i*0.8}]; incr i }
+    foreach n $nets {
+        set i [lsearch -exact $keys [dict get $key $n]]
+        dict set tracks $n [expr {$base+$i*0.8}]
+    }
     foreach t $TERMS {
         lassign $t n tx ty k
         set yt [dict get $tracks $n]
@@ -305,7 +329,7 @@ proc row {items sp {well 0}} {
         set xs [lmap t $TERMS {if {[lindex $t 0] eq $n} {lindex $t 1} else continue}]
         lappend CHAN [list $n $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
     }
-    set ROWTOP [expr {$base+[llength $nets]*0.8}]
+    set ROWTOP [expr {$base+[llength $keys]*0.8}]
 }
 
 # NETS: det1's own nets start det1_ (det1_en is a port) or 1:, det2's det2_ or 2:
