@@ -136,14 +136,23 @@ proc rects {g layer} {
 }
 # place device kind k with its bounding box's lower left at (x0, y0); nets by kind:
 # MOS {d g s}, resistor {a b}, MIM {top bottom}, tap {net}
-proc dev {k nets x0 y0} {
+proc dev {k nets x0 y0 {flip 0}} {
     global KIND
     lassign $KIND($k) type def g bb pars
+    if {$flip} {
+        # mirrored about the cell's own y axis: x -> -x
+        set gm [dict create]
+        dict for {l rs} $g {
+            dict set gm $l [lmap rc $rs {lassign $rc a b c d; list [expr {-$c}] $b [expr {-$a}] $d}]
+        }
+        set g $gm
+        set bb [bbox $g]
+    }
     lassign $bb bx1 by1 bx2 by2
     set ox [expr {$x0-$bx1}]
     set oy [expr {$y0-$by1}]
     box ${ox}um ${oy}um ${ox}um ${oy}um
-    getcell $def child 0 0
+    getcell $def [expr {$flip ? "h" : "0"}] child 0 0
     if {[string match *fet* $type]} {
         lassign $nets nd ng ns
         set l [dict get $pars l]
@@ -162,7 +171,8 @@ proc dev {k nets x0 y0} {
             lassign [lindex $sd $i] a b c d
             set cx [expr {$ox+($a+$c)/2.0}]
             set cy [expr {$oy+($b+$d)/2.0}]
-            set net [expr {$i % 2 == 0 ? $ns : $nd}]
+            set j [expr {$flip ? $n-1-$i : $i}]
+            set net [expr {$j % 2 == 0 ? $ns : $nd}]
             set dx [expr {$i == 0 ? -$jog : $jog}]
             if {$dx < 0} { r metal1 [expr {$cx+$dx-0.16}] [expr {$cy-0.16}] [expr {$cx+0.115}] [expr {$cy+0.16}] }
             if {$dx > 0} { r metal1 [expr {$cx-0.115}] [expr {$cy-0.16}] [expr {$cx+$dx+0.16}] [expr {$cy+0.16}] }
@@ -187,6 +197,7 @@ proc dev {k nets x0 y0} {
         }
     } elseif {[string match *res* $type]} {
         lassign $nets na nb
+        if {$flip} { lassign $nets nb na }
         # contacts by segment (x), bottom and top; links alternate bottom, top, ...
         set segs {}
         foreach v [lsort -real -index 0 [rects $g viali]] {
@@ -218,9 +229,9 @@ proc dev {k nets x0 y0} {
         set ty [expr {$oy+$d}]
         r metal4 [expr {$ox+$a}] [expr {$oy+$b}] [expr {$ox+$c}] [expr {$oy+$d}]
         term $nt $tx [expr {$ty-0.5}] t4
-        # bottom plate: an m3 tab up from its top edge, left of the top plate
+        # bottom plate: an m3 tab up from its top edge, beside the top plate
         set m3 [bbox [dict create m [rects $g metal3]]]
-        set bx [expr {$ox+[lindex $m3 0]+0.5}]
+        set bx [expr {$flip ? $ox+[lindex $m3 2]-0.5 : $ox+[lindex $m3 0]+0.5}]
         set by [expr {$oy+[lindex $m3 3]}]
         r metal3 [expr {$bx-0.25}] [expr {$by-0.3}] [expr {$bx+0.25}] [expr {$by+0.9}]
         term $nbt $bx [expr {$by+0.6}] b3
@@ -263,7 +274,7 @@ proc mirror {items} {
     foreach it [lreverse $items] {
         lassign $it k n
         if {$k ne "gap"} { set n [string map {det1_ det2_ h1 h2 1: 2:} $n] }
-        lappend out [list $k $n]
+        lappend out [list $k $n 1]
     }
     return $out
 }
@@ -278,9 +289,9 @@ proc row {items sp {well 0}} {
     set x [expr {-($w-$sp)/2.0}]
     set y0 [expr {$ROWTOP+1.0}]
     foreach it $items {
-        lassign $it k n
+        lassign $it k n f
         set yc [expr {$y0+$h-[height $it]}]
-        if {$k eq "ptap"} { tap p $n $x $yc } elseif {$k eq "ntap"} { tap n $n $x $yc } elseif {$k ne "gap"} { dev $k $n $x $yc }
+        if {$k eq "ptap"} { tap p $n $x $yc } elseif {$k eq "ntap"} { tap n $n $x $yc } elseif {$k ne "gap"} { dev $k $n $x $yc [expr {$f eq "1"}] }
         set x [expr {$x+[width $it]+$sp}]
     }
     set top [expr {$y0+$h+0.6}]
