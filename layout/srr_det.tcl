@@ -281,7 +281,7 @@ proc mirror {items} {
 set CHAN {}
 set ROWTOP 0.0
 set OBS {}
-proc row {items sp {well 0}} {
+proc row {items sp {well 0} {rev 0}} {
     global TERMS CHAN ROWTOP OBS
     set TERMS {}
     set w 0.0; set h 0.0
@@ -320,6 +320,7 @@ proc row {items sp {well 0}} {
     set keys [lsort -unique [dict values $key]]
     set first [lmap k {1:gp 1:s2 1:c 1:d 1:s1 1:gn} {if {$k in $keys} {set k} else continue}]
     set keys [concat $first [lmap k $keys {if {$k in $first} continue else {set k}}]]
+    if {$rev} { set keys [lreverse $keys] }
     set base [expr {$top+0.8}]
     set tracks [dict create]
     foreach n $nets {
@@ -355,9 +356,10 @@ proc taps {items t} {
 set m1 [list {ch {1:hs VSS}} {gap 2.0} {ch {h1 VSS}}]
 row [concat $m1 {{gap 12.0}} [mirror $m1]] 2.0
 
-# CLAMP SOURCES, common centroid: det1 A, det2 B, reference C; B A C C A B under A B C C B A
-row [taps {{nk {2:c vcl VSS}} {nk {1:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS}} {nk {1:c vcl VSS}} {nk {2:c vcl VSS}}} ptap] 1.2
-row [taps {{nk {1:c vcl VSS}} {nk {2:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS}} {nk {2:c vcl VSS}} {nk {1:c vcl VSS}}} ptap] 1.2
+# CLAMP SOURCES, common centroid: det1 A, det2 B, reference C; B A C C A B under A B C C B A,
+# the tracks in reverse order in the upper row, so that A's and B's drains are wired alike
+row [taps {{nk {2:c vcl VSS}} {nk {1:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS} 1} {nk {1:c vcl VSS} 1} {nk {2:c vcl VSS} 1}} ptap] 1.2
+row [taps {{nk {1:c vcl VSS}} {nk {2:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl VSS} 1} {nk {2:c vcl VSS} 1} {nk {1:c vcl VSS} 1}} ptap] 1.2 0 1
 
 # NMOS ROW, per detector from the outside: spare, hold and reset switches, steering pair;
 # then the rectifier pair with its couplings and bias resistors close by (their nets carry
@@ -372,11 +374,12 @@ row [concat $n1 {{ptap VSS} {nn {vdz nb b:n1}} {nn {b:n1 nb b:n2}} {nn {b:n2 nb 
     {nsu {VDD vsr vcl}} {ns {vsr vsr vse}} {ptap VSS} {rsr {vse VSS}} {ptap VSS} {nl18 {vg vg VSS}} {ptap VSS}} [mirror $n1]] 1.2
 
 # PMOS ROW: the detectors' dead-zone sources among the bias's W=1 L=8 units
-# (vdz diodes at the ends and middle), and each detector's small switches outside
+# (vdz diodes at the ends and middle), and each detector's small switches outside; the
+# right half of every row is drawn mirrored
 set p1 [list {ps {1:x2b x2 VDD}} {ps {1:d det1_en VDD}} {ntap VDD}]
 row [concat $p1 [lrange [taps {{pl {vdz vdz VDD}} {pl {vsr vdz VDD}} {pl {vcl vdz VDD}} {pl {1:d vdz VDD}} \
-    {pl {vdz vdz VDD}} {pl {vg vdz VDD}} {pl {vdz vdz VDD}} \
-    {pl {2:d vdz VDD}} {pl {vcl vdz VDD}} {pl {vsr vdz VDD}} {pl {vdz vdz VDD}}} ntap] 1 end-1] [mirror $p1]] 1.2 1
+    {pl {vdz vdz VDD}} {pl {vg vdz VDD}} {pl {vdz vdz VDD} 1} \
+    {pl {2:d vdz VDD} 1} {pl {vcl vdz VDD} 1} {pl {vsr vdz VDD} 1} {pl {vdz vdz VDD} 1}} ntap] 1 end-1] [mirror $p1]] 1.2 1
 
 # TRUNKS: an m4 trunk joins a net's tracks in several channels, placed at the first free
 # place nearest the middle of its terminals; det2's at the mirror of det1's
@@ -417,7 +420,8 @@ proc place_trunk {n} {
     set ys [lmap c $cs {lindex $c 1}]
     set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
     set xs [lsort -real [concat {*}[lmap c $cs {lindex $c 4}]]]
-    set xm [expr {round([lindex $xs [expr {[llength $xs]/2}]]*10)/10.0}]
+    set nx [llength $xs]
+    set xm [expr {round(([lindex $xs [expr {($nx-1)/2}]]+[lindex $xs [expr {$nx/2}]])*5)/10.0}]
     for {set k 0} {$k < 400} {incr k} {
         foreach x [list [expr {$xm-$k*0.5}] [expr {$xm+$k*0.5}]] {
             if {[free $x $y1 $y2]} { return $x }
