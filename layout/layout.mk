@@ -6,7 +6,13 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png extract
 
-layout: build/layout/srr_bank.gds build/layout/srr_osc.gds
+layout: build/layout/srr_bank.gds build/layout/srr_osc.gds build/layout/srr_dets.gds
+
+# srr_dets (both detectors and their bias) is drawn by layout/srr_det.tcl
+build/layout/srr_dets.gds: layout/srr_det.tcl
+	mkdir -p build/layout
+	echo "quit -noprompt" | magic -dnull -noconsole -rcfile $(MAGICRC) layout/srr_det.tcl > build/layout/srr_dets.log 2>&1
+	@grep -q "srr_dets: layout written" build/layout/srr_dets.log || (tail -20 build/layout/srr_dets.log; exit 1)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -14,9 +20,10 @@ build/layout/%.gds: layout/%.tcl
 	@grep -q "$*: layout written" build/layout/$*.log || (tail -20 build/layout/$*.log; exit 1)
 
 # the cells' pictures in doc/ (committed)
-layout-png: build/layout/srr_bank.gds build/layout/srr_osc.gds
+layout-png: build/layout/srr_bank.gds build/layout/srr_osc.gds build/layout/srr_dets.gds
 	$(PYTHON_EXE) layout/layout_png.py build/layout/srr_bank.gds doc/srr_bank.png
 	$(PYTHON_EXE) layout/layout_png.py build/layout/srr_osc.gds doc/srr_osc.png
+	$(PYTHON_EXE) layout/layout_png.py build/layout/srr_dets.gds doc/srr_det.png
 
 # the drawn cells' netlists for the receiver's benches: Magic's flat C-only extraction, fingers
 # merged and the calculated tank resistance back-annotated (layout/reduce_ext.tcl)
