@@ -227,7 +227,7 @@ proc dev {k nets x0 y0 {flip 0}} {
         lassign [lindex [rects $g mimcapcontact] 0] a b c d
         set tx [expr {$ox+($a+$c)/2.0}]
         set ty [expr {$oy+$d}]
-        r metal4 [expr {$ox+$a}] [expr {$oy+$b}] [expr {$ox+$c}] [expr {$oy+$d}]
+        # (no m4 painted over the top plate here: over the child's m3 it would extract as wiring)
         term $nt $tx [expr {$ty-0.5}] t4
         # bottom plate: an m3 tab up from its top edge, beside the top plate
         set m3 [bbox [dict create m [rects $g metal3]]]
