@@ -109,7 +109,7 @@ kind nl   sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 nf 1 guard 0 topc 1 botc 0}
 kind nl18 sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.5 nf 18 guard 0 topc 1 botc 0}
 kind pl   sky130_fd_pr__pfet_01v8 {w 1 l 8 nf 1 guard 0 topc 1 botc 0}
 kind ps   sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
-kind rg   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 27 nx 4 snake 0 guard 0}
+kind rg   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 18 nx 6 snake 0 guard 0}
 kind rs   sky130_fd_pr__res_high_po_0p35 {w 0.35 l 16 nx 2 snake 0 guard 0}
 kind rsr  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 30 nx 8 snake 0 guard 0}
 kind cg   sky130_fd_pr__cap_mim_m3_1 {w 3.7 l 3.7}
@@ -352,9 +352,9 @@ proc taps {items t} {
     return $out
 }
 
-# HOLD MIMS: spare outside, hold cap inside; the shared bias above the gap between them
+# HOLD MIMS: spare outside, hold cap inside; between them the steering reference's 240 kohm
 set m1 [list {ch {1:hs VSS}} {gap 2.0} {ch {h1 VSS}}]
-row [concat $m1 {{gap 12.0}} [mirror $m1]] 2.0
+row [concat $m1 {{ptap VSS} {rsr {vse VSS}} {ptap VSS}} [mirror $m1]] 2.0
 
 # CLAMP SOURCES, common centroid: det1 A, det2 B, reference C; B A C C A B under A B C C B A,
 # the tracks in reverse order in the upper row, so that A's and B's drains are wired alike
@@ -364,14 +364,14 @@ row [taps {{nk {1:c vcl VSS}} {nk {2:c vcl VSS}} {nk {vcl vcl VSS}} {nk {vcl vcl
 # NMOS ROW, per detector from the outside: spare, hold and reset switches, steering pair;
 # then the rectifier pair with its couplings and bias resistors close by (their nets carry
 # the tank's swing: short and apart from the others); in the middle the reference chain,
-# steering reference with its 240 kohm, and the LVT replica (18 fingers)
+# steering reference, and the LVT replica (18 fingers)
 set n1 [list {ptap VSS} {ni {1:x2b x2 VSS}} {nr {1:hs 1:x2b vrst}} {nr {h1 x2 1:hs}} {nr {h1 det_rst vrst}} \
     {nw {h1 det1_en 1:x}} {ns {1:x vsr 1:c}} {ns {VDD 1:d 1:c}} {ptap VSS} \
     {rs {1:s1 1:r1}} {rg {vg 1:gp}} {cg {1:gp tank_p}} {cs {1:s1 tank_n}} {ptap VSS} \
     {ne {1:r1 det1_en VSS}} {nl {1:d 1:gp 1:s1}} {nl {1:d 1:gn 1:s2}} {ne {1:r2 det1_en VSS}} {ptap VSS} \
     {cs {1:s2 tank_p}} {cg {1:gn tank_n}} {rg {vg 1:gn}} {rs {1:s2 1:r2}}]
 row [concat $n1 {{ptap VSS} {nn {vdz nb b:n1}} {nn {b:n1 nb b:n2}} {nn {b:n2 nb b:n3}} {nn {b:n3 nb VSS}} {ptap VSS} \
-    {nsu {VDD vsr vcl}} {ns {vsr vsr vse}} {ptap VSS} {rsr {vse VSS}} {ptap VSS} {nl18 {vg vg VSS}} {ptap VSS}} [mirror $n1]] 1.2
+    {nsu {VDD vsr vcl}} {ns {vsr vsr vse}} {ptap VSS} {nl18 {vg vg VSS}} {ptap VSS}} [mirror $n1]] 1.2
 
 # PMOS ROW: the detectors' dead-zone sources among the bias's W=1 L=8 units
 # (vdz diodes at the ends and middle), and each detector's small switches outside; the

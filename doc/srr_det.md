@@ -15,7 +15,7 @@ to each hold node for 250 kb/s (the spare sits on vrst otherwise).
 Over corners the discharge rate with the tank at full amplitude follows the clamp current, 315
 mV/us at ss_cold, 344 at tt and 373 at ff_hot on the extracted cell (4 to 6 % below the
 schematic, mostly 139 fF of extracted top-plate wiring on each hold node), while the two
-detectors' rates differ by at most 0.009 %.
-The drawn cell (layout/srr_det.tcl, `make layout`, picture `make layout-png`) is 24,508 um^2
+detectors' rates differ by at most 0.006 %.
+The drawn cell (layout/srr_det.tcl, `make layout`, picture `make layout-png`) is 22,064 um^2
 with 1,277 fF of wiring capacitance on all its nets (CELL.area_um2 and CELL.wiring_fF of
 `signoff run signoff/srr_det.toml`, 2026-12-21).
