@@ -1,12 +1,13 @@
 # srr_dets layout: both detectors and their shared bias, Magic batch script from the kit's
 # device generators. make layout runs it: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/srr_det.tcl
 # Writes build/layout/srr_dets.mag (and its generated cells) and build/layout/srr_dets.gds.
-# Coordinates in um. Rows from the bottom: hold and coupling MIMs, poly resistors, the clamp
-# sources (two rows), the PMOS row, the NMOS row. det1 is the left half of every row and det2
-# its mirror image on the right; the shared bias and the interleaved clamp and dead-zone
-# references sit between them. Each row's terminals rise on m2 to an m3 track of their net in
-# the channel above the row; a net in several channels is joined by an m4 trunk: det1's at
-# the left edge, det2's at the right, shared nets in the middle.
+# Coordinates in um. Rows from the bottom: hold MIMs (the steering reference's 240 kohm
+# between them), the clamp sources (two rows), the NMOS row with each pair's couplings and
+# bias resistors, the PMOS row. det1 is the left half of every row and det2 its mirror image
+# on the right (the same item lists, reversed, devices flipped); the shared bias and the
+# interleaved clamp and dead-zone references sit between them. Each row's terminals rise on
+# m2 to an m3 track of their net in the channel above the row; a net in several channels is
+# joined by an m4 trunk beside its terminals.
 
 set out build/layout
 file mkdir $out
