@@ -55,6 +55,7 @@ test: logic layout extract
 	$(TCLSH) tests/all.tcl
 	signoff run signoff/srr_osc.toml
 	signoff run signoff/srr_bank.toml
+	signoff run signoff/srr_det.toml
 	signoff run $(CONFIG)
 	@$(MAKE) -s pending
 

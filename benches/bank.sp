@@ -13,7 +13,7 @@ shrsr9 bank: tuning range and step of the 7-bit bank with the 20 nH coil
 .include spice/srr_osc.spice
 .include spice/srr_bank.spice
 .include spice/srr_tail.spice
-.include spice/srr_det.spice
+.include spice/srr_dets.spice
 .include spice/srr_front.spice
 .include benches/board.inc
 

@@ -11,7 +11,7 @@ shrsr9 osc: trimmed build-up, TTO, amplitude, quench decay and bias stillness at
 .include spice/srr_osc.spice
 .include spice/srr_bank.spice
 .include spice/srr_tail.spice
-.include spice/srr_det.spice
+.include spice/srr_dets.spice
 .include spice/srr_front.spice
 .include benches/board.inc
 

@@ -8,11 +8,5 @@ xia   VDD VSS rf_in tank_p vbia quench srr_ia
 xosc  VDD VSS tank_p tank_n tail quench tail_en vcmn srr_osc
 xbank VDD VSS tank_p tank_n b0 b1 b2 b3 b4 b5 b6 srr_bank
 xtail VDD VSS tail tc0 tc1 tc2 tc3 tc4 tc5 s2 nb vcmn srr_tail
-xdetb VDD VSS nbc dvg dvcl dvdz dvsr srr_det_bias
-xdet1 VDD VSS tank_p tank_n det1_en det_rst x2 h1 vrst dvg dvcl dvdz dvsr srr_det
-xdet2 VDD VSS tank_p tank_n det2_en det_rst x2 h2 vrst dvg dvcl dvdz dvsr srr_det
-
-* WIRE-LOAD ESTIMATES (until srr_det is drawn; srr_osc and srr_bank are extracted)
-Cw_h1 h1 VSS 20f ; hold node
-Cw_h2 h2 VSS 20f ; hold node
+xdets VDD VSS tank_p tank_n det1_en det2_en det_rst x2 h1 h2 vrst nbc srr_dets
 .ends srr_front

@@ -9,7 +9,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set leaves {srr_bias srr_ia srr_osc srr_bank srr_tail srr_det srr_cmp}
-set levels {srr_front shrsr9}
+set levels {srr_front srr_dets shrsr9}
+# matched devices: separate instances, never m copies (m copies share one mismatch draw)
+set matched {
+    srr_osc {XMn1a XMn1b XMn2a XMn2b XMp1a XMp1b XMp1c XMp1d XMp2a XMp2b XMp2c XMp2d}
+    srr_det {Xm1 Xm2 XMk1 XMk2 XMk3 XMk4 XMz1 XMsh XMdp}
+    srr_cmp {Xm1 Xm2 Xm3 Xm4}
+}
 
 # joins continuation lines, drops comments; returns a list of {lineno text comment}
 proc cards {file} {
@@ -51,6 +57,7 @@ proc problems {file name leaf} {
         set w [regexp -all -inline {\S+} $t]
         set first [string tolower [string index $t 0]]
         if {$first eq "."} {
+            if {!$leaf && [regexp -nocase {^\.include\s+(srr_\S+\.spice)$} $t]} continue
             if {![regexp -nocase {^\.(subckt|ends|param)\M} $t]} { lappend probs "line $n: control card '$t'" }
             continue
         }
@@ -69,9 +76,6 @@ proc problems {file name leaf} {
                 if {[string match sky130_fd_pr__*fet* $model]} {
                     foreach p {as ad ps pd} {
                         if {![regexp -nocase "\\m$p=" $t]} { lappend probs "line $n: MOSFET without $p" }
-                    }
-                    if {[regexp -nocase {\mm=\s*([0-9.]+)} $t -> m] && $m != 1} {
-                        lappend probs "line $n: MOSFET with m=$m (draw separate instances)"
                     }
                 }
             }
@@ -98,6 +102,19 @@ foreach b $levels {
         set f [file join $root spice $b.spice]
         if {![file exists $f]} { return "missing" }
         join [problems $f $b 0] \n
+    } -result {}
+}
+
+foreach {b names} $matched {
+    test matched-$b "spice/$b.spice: its matched devices are separate instances with no m" -body {
+        set f [open [file join $root spice $b.spice]]; set text [read $f]; close $f
+        set probs {}
+        foreach name $names {
+            set lines [regexp -all -inline -line "^$name\\s.*$" $text]
+            if {[llength $lines] != 1} { lappend probs "$name: [llength $lines] instances"; continue }
+            if {[regexp -nocase {\mm=\s*([0-9.]+)} [lindex $lines 0] -> m] && $m != 1} { lappend probs "$name: m=$m" }
+        }
+        join $probs \n
     } -result {}
 }
 
