@@ -51,8 +51,8 @@ set dmim [gen sky130_fd_pr__cap_mim_m3_1 {w 1.95 l 1.95 wmin 1 lmin 1}]
 set dsw  [gen sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpd  [gen sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpf  [gen sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}]
-set NF 23
-set dfix [gen sky130_fd_pr__nfet_01v8_lvt [list w 3.125 l 0.3 nf $NF guard 0 topc 1 botc 1]]
+set NF 36
+set dfix [gen sky130_fd_pr__nfet_01v8_lvt [list w 1.0 l 0.3 nf $NF guard 0 topc 1 botc 1]]
 
 # UNIT CELL: 8 x 13 um; MIM_n below, MIM_p above, devices between
 set UW 8.0
@@ -152,36 +152,46 @@ v1 0.6 9.65
 
 save srr_bank_unit
 
-# FIXED CAPACITOR BLOCK: NF LVT fingers at a 0.59 um pitch; gate rails top and bottom up to an m5
-# plate; S/D to an m2 strap that the column's side bars (VSS) join, with a substrate tap each side
+# FIXED CAPACITOR BLOCK: two rows of NF LVT fingers at a 0.59 um pitch, each finger's gate
+# contacted at both ends; gate rails top, middle (shared by the rows) and bottom up to an m5
+# plate; each row's S/D to an m2 strap that the column's side bars (VSS) join, with a substrate
+# tap each side. 1 um fingers: a finger's gate node sees half its poly from each end.
 set H [expr {$NF*0.295}]
+set YR 1.06
 cellname create srr_bank_fix
 load srr_bank_fix
-place $dfix 0 0
+place $dfix 0 $YR
+place $dfix 0 -$YR
 foreach s {1 -1} {
     r metal1 [expr {-$H+0.145}] [expr {$s*1.725}] [expr {$H-0.145}] [expr {$s*2.35}]
     r via1 [expr {-$H+0.245}] [expr {$s*1.8}] [expr {$H-0.245}] [expr {$s*2.06}]
     r metal2 [expr {-$H+0.045}] [expr {$s*1.725}] [expr {$H-0.045}] [expr {$s*2.6}]
     r via2 [expr {-$H+0.145}] [expr {$s*2.2}] [expr {$H-0.145}] [expr {$s*2.48}]
 }
+r metal1 [expr {-$H+0.145}] -0.4 [expr {$H-0.145}] 0.4
+r via1 [expr {-$H+0.245}] -0.13 [expr {$H-0.245}] 0.13
+r metal2 [expr {-$H+0.045}] -0.42 [expr {$H-0.045}] 0.42
+r via2 [expr {-$H+0.145}] -0.14 [expr {$H-0.145}] 0.14
 r metal3 [expr {-$H-0.155}] -2.55 [expr {$H+0.155}] 2.55
 foreach y {-1.0 0 1.0} { r via3 [expr {-$H+0.145}] [expr {$y-0.16}] [expr {$H-0.145}] [expr {$y+0.16}] }
 r metal4 [expr {-$H-0.155}] -2.55 [expr {$H+0.155}] 2.55
 foreach y {-1.79 0 1.79} { r via4 [expr {-$H+0.245}] [expr {$y-0.59}] [expr {$H-0.245}] [expr {$y+0.59}] }
 r metal5 [expr {-$H-0.155}] -2.7 [expr {$H+0.155}] 2.7
-for {set i 0} {$i <= $NF} {incr i} {
-    set x [expr {-$H + 0.59*$i}]
-    r metal1 [expr {$x-0.16}] -0.5 [expr {$x+0.16}] 0.5
-    r via1 [expr {$x-0.13}] -0.4 [expr {$x+0.13}] 0.4
-}
-r metal2 [expr {-$H-1.855}] -0.6 [expr {$H+1.855}] 0.6
-foreach x [list [expr {-$H-0.905}] [expr {$H+0.905}]] {
-    r psubdiff [expr {$x-0.3}] -1.0 [expr {$x+0.3}] 1.0
-    r psubdiffcont [expr {$x-0.085}] -0.8 [expr {$x+0.085}] 0.8
-    r locali [expr {$x-0.17}] -0.88 [expr {$x+0.17}] 0.88
-    r viali [expr {$x-0.085}] -0.8 [expr {$x+0.085}] 0.8
-    r metal1 [expr {$x-0.2}] -0.9 [expr {$x+0.2}] 0.9
-    r via1 [expr {$x-0.13}] -0.7 [expr {$x+0.13}] 0.7
+foreach yc [list $YR -$YR] {
+    for {set i 0} {$i <= $NF} {incr i} {
+        set x [expr {-$H + 0.59*$i}]
+        r metal1 [expr {$x-0.16}] [expr {$yc-0.5}] [expr {$x+0.16}] [expr {$yc+0.5}]
+        r via1 [expr {$x-0.13}] [expr {$yc-0.3}] [expr {$x+0.13}] [expr {$yc+0.3}]
+    }
+    r metal2 [expr {-$H-1.855}] [expr {$yc-0.4}] [expr {$H+1.855}] [expr {$yc+0.4}]
+    foreach x [list [expr {-$H-0.905}] [expr {$H+0.905}]] {
+        r psubdiff [expr {$x-0.3}] [expr {$yc-0.5}] [expr {$x+0.3}] [expr {$yc+0.5}]
+        r psubdiffcont [expr {$x-0.085}] [expr {$yc-0.3}] [expr {$x+0.085}] [expr {$yc+0.3}]
+        r locali [expr {$x-0.17}] [expr {$yc-0.38}] [expr {$x+0.17}] [expr {$yc+0.38}]
+        r viali [expr {$x-0.085}] [expr {$yc-0.3}] [expr {$x+0.085}] [expr {$yc+0.3}]
+        r metal1 [expr {$x-0.2}] [expr {$yc-0.4}] [expr {$x+0.2}] [expr {$yc+0.4}]
+        r via1 [expr {$x-0.13}] [expr {$yc-0.3}] [expr {$x+0.13}] [expr {$yc+0.3}]
+    }
 }
 save srr_bank_fix
 
@@ -262,23 +272,23 @@ r metal2 [expr {$XC+$H+0.355}] 0.0 [expr {$XC+$H+1.855}] 104.0
 # m5: narrow stripes over facing MIM rows and over the column's blocks; both spines on the left,
 # tank_n's reaching its stripes on m4 under the tank_p spine
 foreach yc {13 39 65 91} {
-    r metal5 -23.1 [expr {$yc-2.0}] 122.5 [expr {$yc+2.0}]
+    r metal5 -31.1 [expr {$yc-2.0}] 122.5 [expr {$yc+2.0}]
 }
 foreach {y1 y2} {0.0 2.0 24.0 28.0 50.0 54.0 76.0 80.0 102.0 104.0} {
-    r metal5 -21.5 $y1 123.0 $y2
+    r metal5 -29.5 $y1 123.0 $y2
 }
-r metal5 -31.5 -1.0 -23.1 105.0
-r metal5 -45.0 -1.0 -33.1 105.0
+r metal5 -39.5 -1.0 -31.1 105.0
+r metal5 -53.0 -1.0 -41.1 105.0
 foreach {y1 y2} {0.3 5.4 20.75 31.25 46.75 57.25 72.75 83.25 98.6 103.7} {
-    r metal4 -44.9 $y1 [expr {$XC-$H-0.155}] $y2
-    r via4 -44.7 [expr {$y1+0.2}] -33.4 [expr {$y2-0.2}]
+    r metal4 -52.9 $y1 [expr {$XC-$H-0.155}] $y2
+    r via4 -52.7 [expr {$y1+0.2}] -41.4 [expr {$y2-0.2}]
 }
 
 # PORTS, in the schematic's order
 lbl VDD metal3 129.6 -1.0 130.0 -0.6
 lbl VSS metal3 128.7 -1.0 129.1 -0.6
-lbl tank_p metal5 -27.8 51.5 -26.8 52.5
-lbl tank_n metal5 -39.5 51.5 -38.5 52.5
+lbl tank_p metal5 -35.8 51.5 -34.8 52.5
+lbl tank_n metal5 -47.5 51.5 -46.5 52.5
 foreach {bit xs} {0 122.35 1 113.35 2 96.35 3 63.35} {
     lbl b$bit metal4 [expr {$xs-0.25}] 105.0 [expr {$xs+0.25}] 105.5
 }
