@@ -51,7 +51,7 @@ set dmim [gen sky130_fd_pr__cap_mim_m3_1 {w 1.95 l 1.95 wmin 1 lmin 1}]
 set dsw  [gen sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpd  [gen sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}]
 set dpf  [gen sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1}]
-set NF 36
+set NF 33
 set dfix [gen sky130_fd_pr__nfet_01v8_lvt [list w 1.0 l 0.3 nf $NF guard 0 topc 1 botc 1]]
 
 # UNIT CELL: 8 x 13 um; MIM_n below, MIM_p above, devices between
@@ -185,13 +185,17 @@ foreach yc [list $YR -$YR] {
     }
     r metal2 [expr {-$H-1.855}] [expr {$yc-0.4}] [expr {$H+1.855}] [expr {$yc+0.4}]
     foreach x [list [expr {-$H-0.905}] [expr {$H+0.905}]] {
-        r psubdiff [expr {$x-0.3}] [expr {$yc-0.5}] [expr {$x+0.3}] [expr {$yc+0.5}]
         r psubdiffcont [expr {$x-0.085}] [expr {$yc-0.3}] [expr {$x+0.085}] [expr {$yc+0.3}]
-        r locali [expr {$x-0.17}] [expr {$yc-0.38}] [expr {$x+0.17}] [expr {$yc+0.38}]
         r viali [expr {$x-0.085}] [expr {$yc-0.3}] [expr {$x+0.085}] [expr {$yc+0.3}]
-        r metal1 [expr {$x-0.2}] [expr {$yc-0.4}] [expr {$x+0.2}] [expr {$yc+0.4}]
         r via1 [expr {$x-0.13}] [expr {$yc-0.3}] [expr {$x+0.13}] [expr {$yc+0.3}]
     }
+}
+# one tap a side for both rows, so that the block's VSS is one conductor (Magic's hierarchical
+# extraction misnames two pieces joined only through the substrate)
+foreach x [list [expr {-$H-0.905}] [expr {$H+0.905}]] {
+    r psubdiff [expr {$x-0.3}] [expr {-$YR-0.5}] [expr {$x+0.3}] [expr {$YR+0.5}]
+    r locali [expr {$x-0.17}] [expr {-$YR-0.38}] [expr {$x+0.17}] [expr {$YR+0.38}]
+    r metal1 [expr {$x-0.2}] [expr {-$YR-0.4}] [expr {$x+0.2}] [expr {$YR+0.4}]
 }
 save srr_bank_fix
 

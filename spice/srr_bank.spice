@@ -74,8 +74,8 @@ XDn u mn mn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 as=0.12 ad=0.12 ps=1.
 
 .subckt srr_bank VDD VSS tank_p tank_n b0 b1 b2 b3 b4 b5 b6
 * FIXED PART
-XCf1 VSS tank_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 m=576 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 576 um of gate, tank_p side: oxide moves < 5 % over corners
-XCf2 VSS tank_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 m=576 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; tank_n side, matched
+XCf1 VSS tank_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 m=528 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 528 um of gate, tank_p side: oxide moves < 5 % over corners
+XCf2 VSS tank_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 m=528 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; tank_n side, matched
 * BITS: rows of 16 for bits 6 to 4, one shared row for bits 3 to 0
 XB6a tank_p tank_n b6 VDD VSS srr_bank_c16 ; 64 units
 XB6b tank_p tank_n b6 VDD VSS srr_bank_c16
