@@ -19,9 +19,11 @@
 * tank common mode (0.85 to 1.5 V over corners). A MIM here was tried first: its area term
 * (+-11.5 %) moved the whole tank +-7 % over corners, wider than the bank; the gate oxide
 * moves under 5 % (and down at ss_cold, where the MIM units move up). L = 0.3 keeps the
-* channel's series resistance low; 3.125 um fingers, gate contacted at both ends, keep the
-* poly's (W/L)/12 near 42 ohm a finger, 0.23 ohm over 184 fingers. 575 um a side, not the
-* first cut's 775, because the drawn bank's wiring adds about 0.3 pF across the tank (extracted).
+* channel's series resistance low. 1 um fingers, each gate contacted at both ends: the RC
+* extraction puts a finger's gate node mid-finger behind half its poly and one 152 ohm contact
+* from each end, 142 ohm a finger (227 at 3.125 um), 0.33 ohm from each tank port over 528.
+* 528 um a side, not the first cut's 775: the drawn bank's wiring adds about 0.3 pF across the
+* tank, and each 1 um finger's contact heads about 0.2 fF more (extracted).
 * Unit fingers, nf = 1, as m copies (their mismatch is not simulated; netgen merges them for
 * LVS, while the extracted netlist keeps every finger). Devices: as = ad = 0.29 W, ps = pd = 2 (W + 0.29), a finger.
 
