@@ -3,7 +3,7 @@ shrsr9 bank_q: Q and tuning range of srr_bank alone with an ideal 20 nH coil
 * corners) through two ideal 10 nH halves. A differential AC current gives the admittance
 * Y = G + jB; resonance where B = 0, and Q = f dB/df / (2 G) there (the lossless coil adds
 * its own slope, equal to the capacitor's at resonance). Codes 0 (all off), 1, 64 and 127.
-* KLU: the RC-extracted bank (about 46,000 resistors) costs 0.25 s an AC point with it.
+* KLU: the RC-extracted bank (about 68,000 resistors) takes 5 to 7 minutes a corner.
 * Prints: q_min (lowest Q of the four codes), f_hi_mhz (code 0), f_lo_mhz (code 127).
 
 * INCLUDE
