@@ -1,32 +1,222 @@
-# Design review: what answers each finding
+Design review of shrsr9: what answers each finding
+===================================================
 
-The plan's review (the design review of the shrsr9 plan, DR1 to DR14) named a test or run
-for each finding. This table gives the project's answer: the test or run, its figure, and
-its status in this first cut (transistors, schematic with marked wire-load estimates).
-"signoff run" is the whole sign-off run of `make test` (`signoff run signoff/shrsr9.toml`);
-its figures are in build/signoff/shrsr9/report.json and spec/values.csv. The figures below
-are those of the run recorded in the README's results table.
+Each finding of the design review of the plan (DR1 to DR14), of its review of the first cut
+(R1 to R8), of its review of the revised plan (P1 to P5) and of the second review's two cases,
+with the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Runs named here:
 
-| DR | finding | answered by | figure (run, corner) | status |
-|---|---|---|---|---|
-| DR1 | one tail code for both samples; the coil loses less at f2 | srr_tail's S2 step (5 % of the tail, switched by srr_seq's s2 in S2); trim.ctl checks tau(f2, s2) against tau(f1); osc prints tau_ns for both samples; rx500 prints diff_mv for bit 0 and bit 1; rx250 decodes a bit 0 | trim tau_ac (f2 with step / f1): 0.97 tt, 1.02 ss_cold, 0.85 ff_hot at 500 kb/s, 1.24 tt at 250 kb/s; osc tau_ns f1 / f2: 76.9 / 89.2 tt, 105.6 / 110.3 ss_cold, 59.6 / 65.6 ff_hot; rx500 diff_mv bit 0 / bit 1: 52.1 / 52.3 tt, 44.0 / 61.3 ss_cold, 42.4 / 30.5 ff_hot; rx250 decodes its bit 0 (diff 110.8 mV) (signoff run) | answered at 500 kb/s at tt and ss_cold; the balance is outside 10 % at ff_hot and at 250 kb/s (pending: s2_balance), though both bits decode |
-| DR2 | tau under the on-tune tone is the forced response | meas/tto.tcl takes tau only from a kicked, tone-free sample, log-slope 5 to 40 mV, and refuses an envelope that starts above 5 mV, is not exponential, or has not reached its limit; tests/tto.test holds a driven sub-critical envelope that must fail (it does); osc prints tau_ac_ns beside tau_ns | tcltest (make test): driven-subcritical and driven-not-exponential pass; osc at tt: tau_ns 76.9 / 89.2 against tau_ac_ns 97.0 / 94.0 (signoff run) | answered in the measurement; the cross-check disagrees by more than 15 % at f1 (pending: tau_agreement) |
-| DR3 | detector contrast with a small amplitude | amplitude row (osc amp_mv), srr_det's clamp I_clamp / I_q = 3.6 (det.sp, tt), held difference (rx500 diff_mv) | amp_mv 373.7 tt, 244.8 ss_cold, 360.2 ff_hot; diff_mv 30.5 to 61.3 over corners (signoff run) | held difference met at every corner; amplitude 5 mV under the plan's 250 mV at ss_cold (pending: amp_ss_cold); the 60 mV aim is met only at ss_cold's bit 1 |
-| DR4 | headroom at ss_cold | NMOS cross-coupled gates AC-coupled (srr_osc), bias vcmn from srr_bias; osc at ss_cold prints amp_mv and tau_ns; the trim's codes at ss_cold | osc at ss_cold: amp_mv 244.8, tau_ns 105.6 / 110.3; trim tail code 7 of 63 (7 to spare) (signoff run) | answered; amplitude as DR3 |
-| DR5 | the IA drives the quenched tank | NMOS rf shunt in srr_ia switched with quench; quench switch across the tank; osc prints decay_db with no tone and with the tone | decay_db no tone / tone: 86.7 / 86.4 tt, 90.7 / 88.1 ss_cold, 80.9 / 82.1 ff_hot (signoff run) | met at every corner (on the schematic) |
-| DR6 | a stored trim table goes stale | no table: benches/trim.ctl searches the codes on the netlist being judged in every osc, bank and rx run; a search that finds no code ends ngspice with an error; osc and rx print the codes they found | every osc and rx run prints f1_code, f2_code, tail_code | answered |
-| DR7 | unequal, overlapping detector resets | srr_seq resets both detectors together in Q1 (det_rst) and both hold to the compare; rx500's pattern 01 puts a 1 after a 0 (and frame 0 sends a 1 before the 0) | rx500 errors 0 at tt, ss_cold and ff_hot, bit 1 after bit 0 and bit 0 after a 1 (signoff run) | answered on the schematic |
-| DR8 | a rate change mid-use | srr_seq registers rate and codes at frame starts and gives no valid in the first frame after en or a rate change; the spare hold cap sits on vrst when unused (srr_det) | rtl/srr_seq_tb.sv (make seq-tb): 12 passed, 0 failed, with rate and en toggled mid-frame; the sequencer's signoff bench is not built yet (pending) | answered in the RTL; its signoff bench pending |
-| DR9 | bank spread over corners | bank at every corner: fmin_mhz, fmax_mhz, step_mhz | fmin / fmax / step: 858.1 / 985.1 / 1.03 tt, 838.8 / 994.4 / 1.29 ss_cold, 882.3 / 986.3 / 0.81 ff_hot (signoff run) | met at every corner on the schematic; the extracted bank is not built yet |
-| DR10 | simulation time | rx benches set minutes and print run_s (they now start from the off state: second review, case 1, at no extra simulated time, the first frame being due anyway); KLU; the logic's power run is one frame at a 1 ns step; the README records each bench's time | whole run 27.0 min wall, 123 min CPU; rx500 1193 to 1221 s a corner (signoff run); 25.7 min and rx500 1057 to 1104 s in the clean-clone CI run | whole-run budgets met; rx500 within 20 min in one run and 1 to 2 % over in the other (pending: rx500_time) |
-| DR11 | comparator input pair at ss_cold | pfet_01v8_lvt two-stage preamp, gain 33 at tt (cmp.sp); cmp row with 50 mismatch samples | cmp offset mean -/+ 3 sigma: -6.3 / +5.4 mV over 50 samples (signoff run); preamp gain 33 at tt, 50 at ss_cold (cmp.sp, standalone) | met (3 sigma about 5.8 mV, under the 7.5 mV aim) |
-| DR12 | rx250 decoded the symbol the bias favours | rx250 sends a bit 0 and counts a held difference of the wrong sign as an error | rx250 at tt: data 0, no extra valid, held difference +110.8 mV with the right sign, errors 0 (signoff run) | answered |
-| DR13 | tail current at 250 kb/s | power_250k row (rx250 power_mw) | rx250 power_mw 0.493 at tt (signoff run); the trimmed tail is near 230 uA at tt, not the plan's 105 uA, because the amplitude asks for it (docs/failures.md) | row met; the plan's power table is exceeded (0.53 mW at 500 kb/s against 0.38) |
-| DR14 | detector-to-detector offset | a mismatch run of the held difference | not run in this first cut | pending (no row; listed in signoff/pending) |
+- *schematic runs*: ``signoff sim signoff/shrsr9.toml BENCH --corner C`` on the redesigned
+  blocks before any was drawn (2026-12-21);
+- *tt integration runs*: the same at tt on the drawn and extracted srr_osc, srr_bank and
+  srr_dets (2026-12-21);
+- *crossings run*: ``make crossings`` (signoff/crossings.toml; 2026-12-21);
+- *CI run*: ``.ci/run`` on a clean clone of the final commit (README, Results).
 
-## Second review of the plan (cases read from the plan and the specification)
+Severity: serious (a row or the decision at risk), moderate (a budget), minor.
 
-| case | held for the plan? | answer in this first cut |
-|---|---|---|
-| start-up from en: the bias settles within one frame, unchecked | yes: the rx benches started with en high from the operating point, and no row held the bias settling | fixed: rx500 and rx250 now start from the settled off state (operating point with en = 0) and raise en at 40 ns at every corner they run, so the first valid bit checks the start-up; rx500 prints settle_pct, the supply current early in the first data frame's f1 sample against the second's: 0.09 % tt, 0.24 % ss_cold, 0.04 % ff_hot (signoff run), under the 1 % the case asks. No own row holds settle_pct yet |
-| C-only extraction leaves out the tank's wiring loss | yes: the coil's 5.75 ohm is the tank's whole loss, and the tail DAC's spare range is a few tens of percent of it | not built yet: the layouts are the next work; the rule is written into the pending row for the layouts (resistance of the tank, bank and cross-coupled source nets extracted or back-annotated, and every extracted-core row run on that netlist) |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 20 18
+
+   * - ID
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run
+     - figure and status
+   * - DR1
+     - one tail code for both samples; the coil loses 1.7 % less at f2
+     - serious
+     - S2 step: 4 % slices of every DAC finger and of the base, steered by s2 from the Q2
+       start (srr_tail, srr_seq)
+     - osc tau_ratio (own row tau_balance); rx500 diff_mv for both bits
+     - tau_ratio 1.058 / 1.023 / 0.963 at tt / ss_cold / ff_hot (schematic runs); met
+   * - DR2
+     - tau under the on-tune tone is the forced response
+     - serious
+     - tau from a kicked, tone-free second frame; tto.tcl refuses an envelope that never
+       regenerates
+     - tests/tto.test (driven-subcritical, driven-not-exponential); osc tau_ac_ns beside
+       tau_ns
+     - tcltest passes; tau_err_pct within 6.2 % (schematic runs); met
+   * - DR3
+     - detector contrast with a small amplitude
+     - serious
+     - amplitude >= 250 mV; clamp I_clamp about 11.7 I_q with a dead zone (srr_det)
+     - own row amplitude (osc amp_mv); det bench iq_ua, iclamp_ua
+     - amp_mv 356.9 / 273.9 / 365.6 (schematic runs); I_clamp / I_q 11.2 to 12.2; met
+   * - DR4
+     - headroom at ss_cold
+     - serious
+     - NMOS pair AC-coupled; DAC headroom held by the vcmn replica
+     - own row dac_headroom (osc dac_headroom_mv)
+     - 80.5 / 75.7 / 62.3 mV (schematic runs); met
+   * - DR5
+     - the IA drives the quenched tank
+     - serious
+     - rf shunt in quench; quench switch alone holds the tank while the tail flows
+     - quench_decay (osc decay_db, no tone and tone)
+     - 142.3 / 107.9, 142.8 / 95.8, 152.1 / 110.1 dB (schematic runs); met
+   * - DR6
+     - a stored trim table goes stale
+     - serious
+     - no table: benches/trim.ctl searches the codes on the netlist judged; no code is an
+       ERROR
+     - every osc, bank and rx run prints its codes
+     - the extracted core trims to other codes than the schematic (f1_code 66 against 70 at
+       tt); answered
+   * - DR7
+     - unequal, overlapping detector resets
+     - serious
+     - both detectors reset together in Q1, hold about 22N cycles
+     - rx500 (pattern 01 after a 1)
+     - CI run; answered in the sequencer
+   * - DR8
+     - a rate change mid-use
+     - moderate
+     - rate and codes registered at frame starts (now on a gated clock); no valid after en or
+       a rate change
+     - make seq-tb (12 passed, 0 failed); the sequencer's signoff bench is the next issue's
+     - pending: shrsr9:spec:seq_bench
+   * - DR9
+     - bank spread over corners
+     - serious
+     - budget re-derived; the drawn bank's wiring taken into its fixed part
+     - bank_low, bank_high, bank_step on the extracted bank
+     - tt 864.3 / 972.4 / 0.944 MHz (tt integration run); CI run for the corners
+   * - DR10
+     - simulation time
+     - moderate
+     - rx from the settled off state; KLU; the bank's extraction reduced for simulation
+       (layout/reduce_ext.tcl); m copies where mismatch is not simulated
+     - run times in the README
+     - CI run; rx500_time pending
+   * - DR11
+     - comparator input pair at ss_cold
+     - moderate
+     - pfet_01v8_lvt preamp, unchanged
+     - comparator_offset (50 samples)
+     - CI run
+   * - DR12
+     - rx250 decoded the symbol the bias favours
+     - serious
+     - rx250 sends a 0 then a 1; a wrong held sign is an error in either frame
+     - decode_bit_250k
+     - CI run
+   * - DR13
+     - tail current at 250 kb/s
+     - minor
+     - none needed: one S2 fraction serves both rates
+     - power_250k
+     - CI run
+   * - DR14
+     - detector-to-detector offset
+     - serious
+     - one shared replica; clamp without a mirror; matched devices interleaved in the layout
+     - own row det_offset (50 samples, tt and ff_hot)
+     - -3.94 / +3.77 mV tt, -4.04 / +4.36 mV ff_hot (schematic runs); met
+   * - R1
+     - the tail DAC kicks the shared reference at every frame edge
+     - serious
+     - tail flows through the quench; DAC keeps nb, the others take nbc; S2 steered to a
+       dummy held at the tail
+     - osc kick_mv, tau_err_pct (own row tau_agreement)
+     - tau_err_pct <= 6.2 % (schematic runs), met; kick_mv 58 / 22 / 34 mV drains and 5.1 /
+       1.2 / 2.2 mV nb against 5 and 0.5 mV: pending (bias_kick), the bank's switching
+       moves the tank common mode at the Q2 and C starts
+   * - R2
+     - the held difference is a small difference of two large discharges
+     - serious
+     - no mirror between clamp and h; static-gate clamp sources of W=1.5 L=20
+     - det_offset, det_gain
+     - gain_err_pct -0.93 / -1.44 / -1.25 %; clamp matching 0.52 % sigma against 0.4 %
+       (pending: det_clamp_match); the whole-receiver mismatch run (make mismatch) was not
+       run
+   * - R3
+     - hold nodes leave the mirror's range at ff_hot
+     - serious
+     - I_clamp x 800 ns / C_h 0.26 to 0.32 V
+     - own row hold_floor (rx500 hold_margin_mv)
+     - det bench hold_margin_mv 469 / 531 / 398; CI run for the receiver
+   * - R4
+     - the tail DAC in triode
+     - serious
+     - vcmn replica retuned; 24 um tail switch
+     - dac_headroom
+     - met (DR4)
+   * - R5
+     - 250 kb/s not trimmed; rx250 blind to a stuck data bit
+     - serious
+     - the S2 fraction balances both rates; rx250 prints the trim's ratio; a 1 after a 0
+     - own row tau_balance_250k; decode_bit_250k
+     - AC ratio 1.070 tt, 0.940 ss_cold, 0.987 ff_hot at 250 kb/s (own ngspice runs of the
+       trim); CI run
+   * - R6
+     - measurements that read the wrong data or check nothing
+     - serious
+     - tto.tcl reads the run folder alone; the exit-status test reads the status; rx.tcl
+       takes a recovered operating point as a warning (benches/ngspice_log.tcl); osc's
+       frequency guard ends the run
+     - tests run-folder-*, program-exit, tests/nglog.test
+     - each fails on its broken form (doc/failures.md); rx500 at tt, -40 C, 1.62 V now
+       trims and decodes (errors 0, first-cut circuits)
+   * - R7
+     - the schematic not drawable
+     - moderate
+     - redrawn in the layout's fingers; srr_osc, srr_bank, srr_dets drawn
+     - lvs of each drawn cell
+     - drc, lvs, pex pass (signoff/srr_osc.toml, srr_bank.toml, srr_det.toml)
+   * - R8
+     - the S2 step fixed units; bit 1 collapses where the tail trims low
+     - serious
+     - S2 as a fixed fraction of every finger
+     - tau_balance; the crossings; own rows decode_cold and held_difference_cold
+     - balance met at the three corners; at tt, -40 C, 1.98 V no tail code exists (code 0
+       too fast): pending (tail_range)
+   * - P1
+     - the detectors' quiescent current gives an offset of its own
+     - serious
+     - dead zone above I_q before the clamp; shared replica
+     - det_offset at tt and ff_hot
+     - met (DR14)
+   * - P2
+     - a gain mirror matched by area is slower than the sample
+     - serious
+     - no mirror in the signal path
+     - det_gain (two steps 175 ns apart)
+     - -0.93 / -1.44 / -1.25 %; met
+   * - P3
+     - steering the tail into a dump cannot start up in time
+     - serious
+     - the tail flows through the quench; nbc decoupled by 3.2 pF (0.2 us)
+     - rx500 settle_pct; the first valid bit
+     - CI run
+   * - P4
+     - power and the DAC's top range
+     - serious
+     - IA at 62 uA; code registers on a gated clock (logic 7.7 uA, was 11); tank metal
+       0.08 ohm (osc) and 0.10 ohm (bank) calculated
+     - rx500 power_mw; bank with rmetal 0.5 and 1 ohm
+     - front 0.612 mW at tt without logic (schematic runs): pending (power); with 0.5 ohm
+       no tail code at tt and ff_hot: pending (tail_range)
+   * - P5
+     - the CI budget on extracted netlists
+     - moderate
+     - m copies; the bank's reduced extraction; tau from the second frame
+     - run times in the README
+     - CI run
+   * - case 1
+     - start-up from en unchecked
+     - serious
+     - rx benches start from en = 0 and raise en at 40 ns
+     - rx500 settle_pct and the first valid bit
+     - CI run
+   * - case 2
+     - C-only extraction leaves out the tank's wiring loss
+     - serious
+     - srr_osc and srr_bank extracted with rc; the bank's RC netlist is too large to
+       simulate in the receiver, so its C-only extraction carries the RC extraction's tank
+       resistance (0.33 ohm to the fixed gates, 0.10 ohm to the units)
+     - bank_q on the RC-extracted bank (signoff/srr_bank.toml)
+     - bank_q 165.5 / 148.8 / 180.8 (signoff run of srr_bank.toml); met
