@@ -208,3 +208,23 @@ named here are in the datasheet's run table or in the README's results.
   schematic at a 230 uA tail (osc_core, tt). Cause: about 2.2 points from resistance, mostly
   the PMOS pair's gate poly contacted at one end (about 444 ohm a finger), and about 3.3
   points from capacitance on the NMOS gates. Not mended: the trim takes more tail.
+- **Bank, second drawing.** The fixed fingers were already contacted at both ends: Magic's
+  RC extraction puts each gate node mid-finger, behind half its poly and one contact from
+  each end, (203 + 80 W[um]) / 2 ohm a finger. Fix: 1 um fingers, 528 a side: 0.333 ohm from
+  each port to its fixed gates, bank_q 165.5 / 148.8 / 180.8 (signoff run of srr_bank.toml),
+  tail code 27 at tt. 576 fingers gave 0.307 ohm but fmax fell to 946.7 MHz (the contact ends'
+  wiring); separate taps a row split VSS in the C-only extraction; one tap a block side mended it.
+- **RC-extracted oscillator too slow in the receiver.** The osc bench at tt had not finished
+  in 30 minutes with srr_osc's RC extraction (tt integration run). Cause: about 660 gate and
+  strap resistors on the core's fastest nodes. Fix: the receiver's benches take srr_osc's
+  C-only extraction (tank metal 0.08 ohm differential by calculation); srr_osc.toml keeps the
+  RC extraction for the cell's own row (pending: osc_rc).
+- **Detectors at hot with low supply (open: det_hot_low).** At ff, 85 C, 1.62 V the det
+  bench's detectors never discharged (crossings run). The bench takes the tank's drive from
+  the supply (ss_cold's 0.25 V and 0.95 V there), so this is the detectors' threshold with a
+  weak drive when hot; the extracted cell showed that 10 % less gate swing cuts the discharge
+  rate about four times at ff_hot. Not mended yet.
+- **Cold with high supply on the extracted core.** rx500 at tt, -40 C, 1.98 V stops in the
+  trim: tail code 0 already builds up faster than 100 ns (verification run of b12350b).
+  With srr_osc's RC extraction the same crossing trimmed to code 11 (crossings run): the
+  gate poly's loss shifted the range. Pending with the tail range.
