@@ -40,7 +40,7 @@ benches run on their extractions.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures of the clean-clone CI run of this commit follow below once it has finished; until then see doc/design_review.rst for the runs behind each figure.
 
 ## Pins (subcircuit `shrsr9`)
 
