@@ -3,45 +3,12 @@
 # Writes build/layout/srr_bank.mag (and its generated cells) and build/layout/srr_bank.gds.
 # Coordinates in um. A unit (two MIMs, switch, bias) is one cell; every bit is copies of it.
 
+source layout/draw.tcl
 set out build/layout
 file mkdir $out
 cd $out
 
 # DRAWING HELPERS
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc lbl {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make
-}
-proc gen {type pars} {
-    box values 0 0 0 0
-    set inst [magic::gencell_create $type sky130 $pars]
-    set def [instance list celldef $inst]
-    select cell $inst
-    delete
-    select clear
-    return $def
-}
-proc place {def x y {orient 0}} {
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $def $orient child 0 0
-}
-# m1 pad, via1 at (x, y)
-proc v1 {x y} {
-    r metal1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-    r metal2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-}
-# via2 at (x, y) with m2 and m3 pads
-proc v2 {x y} {
-    r metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-    r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    r metal3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
 
 cellname create scratch
 load scratch

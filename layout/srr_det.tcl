@@ -9,20 +9,12 @@
 # m2 to an m3 track of their net in the channel above the row; a net in several channels is
 # joined by an m4 trunk beside its terminals.
 
+source layout/draw.tcl
 set out build/layout
 file mkdir $out
 cd $out
 
 # DRAWING HELPERS
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc lbl {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make
-}
 proc sq {layer x y h} {
     r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
@@ -31,7 +23,7 @@ proc track {y x1 x2} {
     set x2 [expr {max($x2,$x1+0.8)}]
     r metal3 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
 }
-proc v1 {x y} { sq metal1 $x $y 0.16; sq via1 $x $y 0.13; sq metal2 $x $y 0.16 }
+# this cell's via2 and via3 stacks: smaller pads than layout/draw.tcl's, for its 0.4 um tracks
 proc v2 {x y} {
     r metal2 [expr {$x-0.14}] [expr {$y-0.225}] [expr {$x+0.14}] [expr {$y+0.225}]
     sq via2 $x $y 0.14
@@ -40,15 +32,6 @@ proc v2 {x y} {
 proc v3 {x y} { sq metal3 $x $y 0.2; sq via3 $x $y 0.16; sq metal4 $x $y 0.2 }
 
 # a generator cell; its rectangles (um) read back from its saved .mag
-proc gen {type pars} {
-    box values 0 0 0 0
-    set inst [magic::gencell_create $type sky130 $pars]
-    set def [instance list celldef $inst]
-    select cell $inst
-    delete
-    select clear
-    return $def
-}
 proc geom {def} {
     set cur [cellname list self]
     load $def
