@@ -228,3 +228,10 @@ named here are in the datasheet's run table or in the README's results.
   trim: tail code 0 already builds up faster than 100 ns (verification run of b12350b).
   With srr_osc's RC extraction the same crossing trimmed to code 11 (crossings run): the
   gate poly's loss shifted the range. Pending with the tail range.
+- **S2 balance at 250 kb/s on the extracted core (open: tau_balance_250k).** rx250's trim
+  gives tau(f2)/tau(f1) = 0.874 at tt (CI run of 602af05) against 1.070 on the schematic.
+  Cause: with the drawn bank and core the f2 codes lose less than the f1 codes, and at
+  250 kb/s the excess gain is half, so the same 4 % slice overcompensates twice as much.
+  Attempts on the slice fraction: 5 % (1.097 at tt, 500 kb/s), 3.6 % (0.90 at 250 kb/s at
+  ss_cold and ff_hot), 4 % (0.94 to 1.07 on the schematic). Next: a slice fraction that
+  follows the rate pin.
