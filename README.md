@@ -48,13 +48,17 @@ is not met.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 102.5 / 108.4 | 104.5 / 106.9 | 102.5 / 98.7 | schematic runs |
+| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 102.3 / 96.2 | 99.1 / 94.5 | 100.7 / 94.8 | CI run (extracted core) |
+| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | 3.61 / 4.31 | 2.98 / 3.40 | 3.45 / 3.61 | CI run |
 | tau_ac_ns f1 / f2 from the trim | | 98.7 / 92.2 | 96.2 / 91.4 | 97.3 / 91.5 | CI run (extracted core) |
 | tail code (of 63) | >= 6 spare | 24 | 14 | 45 | CI run |
-| tau_ratio f2 / f1 (tau_balance) | 0.9 to 1.1 | 1.058 | 1.023 | 0.963 | schematic runs |
+| tau_ratio f2 / f1 (tau_balance) | 0.9 to 1.1 | 0.940 | 0.954 | 0.942 | CI run |
+| tto_ns f1 / f2 sample, tone at f1 (dtto) | | 240.4 / 355.8 (115.4) | 217.6 / 331.0 (113.4) | 237.1 / 360.1 (122.9) | CI run |
 | tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.874 (pending) | | | CI run |
-| amp_mv (amplitude) | >= 250 mV | 356.9 | 273.9 | 365.6 | schematic runs |
-| decay_db no tone / tone (quench_decay) | >= 80 dB | 142.3 / 107.9 | 142.8 / 95.8 | 152.1 / 110.1 | schematic runs |
+| amp_mv (amplitude) | >= 250 mV | 401.2 | 312.3 | 418.9 | CI run |
+| decay_db no tone / tone (quench_decay) | >= 80 dB | 131.2 / 108.7 | 127.7 / 96.5 | 136.4 / 111.0 | CI run |
+| kick_mv drains / nb (R1: 5 / 0.5 mV) | | 52.2 / 4.35 | 24.1 / 1.51 | 37.3 / 3.30 | CI run (pending bias_kick) |
+| front_ua (front with ibias, no logic) | | 338.0 | 240.4 | 457.3 | CI run |
 | dac_headroom_mv | >= 50 mV | 78.1 | 75.7 | 55.2 | CI run |
 | bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 847.3 / 948.5 / 1.09 | 823.7 / 945.6 / 1.47 | 869.1 / 951.4 / 0.75 | verification runs on the extracted cells |
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | schematic runs |
@@ -62,15 +66,14 @@ is not met.
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
-The receiver rows (decode, held difference, hold floor, power, energy) and the osc figures on
-the extracted core are those of the CI run (build/signoff/shrsr9/spec/table.md); the first cut's
-figures are in the git history.
+The receiver rows (decode, held difference, hold floor, power, energy) are those of the CI run
+(build/signoff/shrsr9/spec/table.md), which had not finished when this table was written.
 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
 
-Run times: osc 756 to 850 s a corner on the schematic and over 30 minutes on the extracted
-core (the bench allows 60); bank about 1 minute a corner on the reduced extraction; det 38 to
+Run times: osc 756 to 850 s a corner on the schematic and about 43 minutes on the extracted
+core in the CI run (eight runs at once; the bench allows 60); bank about 1 minute a corner on the reduced extraction; det 38 to
 46 s nominal and 15.5 s a mismatch sample; srr_bank.toml's bank_q 5 to 7 minutes a corner on
 the RC extraction.
 
