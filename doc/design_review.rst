@@ -31,7 +31,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - S2 step: 4 % slices of every DAC finger and of the base, steered by s2 from the Q2
        start (srr_tail, srr_seq)
      - osc tau_ratio (own row tau_balance); rx500 diff_mv for both bits
-     - tau_ratio 1.058 / 1.023 / 0.963 at tt / ss_cold / ff_hot (schematic runs); met
+     - tau_ratio 1.058 / 1.023 / 0.963 at tt / ss_cold / ff_hot (schematic runs), 0.940 /
+       0.954 / 0.942 on the extracted core (CI run); met
    * - DR2
      - tau under the on-tune tone is the forced response
      - serious
@@ -39,25 +40,27 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
        regenerates
      - tests/tto.test (driven-subcritical, driven-not-exponential); osc tau_ac_ns beside
        tau_ns
-     - tcltest passes; tau_err_pct within 6.2 % (schematic runs); met
+     - tcltest passes; tau_err_pct within 6.2 % (schematic runs), within 4.31 % on the
+       extracted core (CI run); met
    * - DR3
      - detector contrast with a small amplitude
      - serious
      - amplitude >= 250 mV; clamp I_clamp about 11.7 I_q with a dead zone (srr_det)
      - own row amplitude (osc amp_mv); det bench iq_ua, iclamp_ua
-     - amp_mv 356.9 / 273.9 / 365.6 (schematic runs); I_clamp / I_q 11.2 to 12.2; met
+     - amp_mv 401.2 / 312.3 / 418.9 on the extracted core (CI run); I_clamp / I_q 11.2 to
+       12.2; met
    * - DR4
      - headroom at ss_cold
      - serious
      - NMOS pair AC-coupled; DAC headroom held by the vcmn replica
      - own row dac_headroom (osc dac_headroom_mv)
-     - 80.5 / 75.7 / 62.3 mV (schematic runs); met
+     - 78.1 / 75.7 / 55.2 mV on the extracted core (CI run); met
    * - DR5
      - the IA drives the quenched tank
      - serious
      - rf shunt in quench; quench switch alone holds the tank while the tail flows
      - quench_decay (osc decay_db, no tone and tone)
-     - 142.3 / 107.9, 142.8 / 95.8, 152.1 / 110.1 dB (schematic runs); met
+     - 131.2 / 108.7, 127.7 / 96.5, 136.4 / 111.0 dB on the extracted core (CI run); met
    * - DR6
      - a stored trim table goes stale
      - serious
