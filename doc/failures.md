@@ -235,3 +235,9 @@ named here are in the datasheet's run table or in the README's results.
   Attempts on the slice fraction: 5 % (1.097 at tt, 500 kb/s), 3.6 % (0.90 at 250 kb/s at
   ss_cold and ff_hot), 4 % (0.94 to 1.07 on the schematic). Next: a slice fraction that
   follows the rate pin.
+- **Held difference for bit 0 at tt on the extracted core (open: held_difference).** 25.1 mV
+  against 30 (rx500, CI run of 602af05); bit 1 46.5 mV, ff_hot 38.3 / 57.6 mV, errors 0.
+  Cause, from the same run's osc: the extracted core builds up 6 % faster in the f2 sample
+  (tau_ratio 0.940; 1.058 on the schematic), so a tone at f1 leads the f2 sample by only
+  115 ns of TTO (163 ns on the schematic). No attempt on the extracted core yet; the S2
+  fraction is the first thing to retune (see tau_balance_250k).
