@@ -63,6 +63,9 @@ is not met.
 | bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 847.3 / 948.5 / 1.09 | 823.7 / 945.6 / 1.47 | 869.1 / 951.4 / 0.75 | verification runs on the extracted cells |
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | schematic runs |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | schematic runs |
+| rx500 errors (decode_01_500k) | 0 | 0 | see the CI run | 0 | CI run |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 25.1 / 46.5 (pending) | see the CI run | 38.3 / 57.6 | CI run |
+| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 512.3 / 492.3 | see the CI run | 467.2 / 451.8 | CI run |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
