@@ -241,3 +241,8 @@ named here are in the datasheet's run table or in the README's results.
   (tau_ratio 0.940; 1.058 on the schematic), so a tone at f1 leads the f2 sample by only
   115 ns of TTO (163 ns on the schematic). No attempt on the extracted core yet; the S2
   fraction is the first thing to retune (see tau_balance_250k).
+- **Bit 0 decoded as 1 at ss_cold on the extracted core (open: decode_01_500k).** rx500,
+  CI run of 602af05: held difference -62.9 mV for bit 0, 45.4 mV for bit 1, one error. The
+  osc run at ss_cold gives the f1 sample a 113 ns TTO lead for a tone at f1, so the
+  detectors inside the receiver at ss_cold's amplitude are the first suspect. Not analysed
+  yet: the run ended too late in the session.
