@@ -63,9 +63,10 @@ is not met.
 | bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 847.3 / 948.5 / 1.09 | 823.7 / 945.6 / 1.47 | 869.1 / 951.4 / 0.75 | verification runs on the extracted cells |
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | schematic runs |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | schematic runs |
-| rx500 errors (decode_01_500k) | 0 | 0 | see the CI run | 0 | CI run |
-| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 25.1 / 46.5 (pending) | see the CI run | 38.3 / 57.6 | CI run |
-| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 512.3 / 492.3 | see the CI run | 467.2 / 451.8 | CI run |
+| rx500 errors (decode_01_500k) | 0 | 0 | 1 (pending) | 0 | CI run |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 25.1 / 46.5 (pending) | -62.9 / 45.4 (pending) | 38.3 / 57.6 | CI run |
+| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 512.3 / 492.3 | 597.5 / 551.8 | 467.2 / 451.8 | CI run |
+| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.628, 1.256 | 0.403, 0.806 | 0.931, 1.861 | CI run |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
@@ -75,7 +76,7 @@ The receiver rows (decode, held difference, hold floor, power, energy) are those
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
 
-Run times: osc 756 to 850 s a corner on the schematic and about 43 minutes on the extracted
+Run times: rx500 3376 / 3434 / 3383 s at tt / ss_cold / ff_hot in the CI run (extracted core, eight runs at once; pending rx500_time); osc 756 to 850 s a corner on the schematic and about 43 minutes on the extracted
 core in the CI run (eight runs at once; the bench allows 60); bank about 1 minute a corner on the reduced extraction; det 38 to
 46 s nominal and 15.5 s a mismatch sample; srr_bank.toml's bank_q 5 to 7 minutes a corner on
 the RC extraction.
