@@ -55,6 +55,7 @@ is not met.
 | tau_ratio f2 / f1 (tau_balance) | 0.9 to 1.1 | 0.940 | 0.954 | 0.942 | CI run |
 | tto_ns f1 / f2 sample, tone at f1 (dtto) | | 240.4 / 355.8 (115.4) | 217.6 / 331.0 (113.4) | 237.1 / 360.1 (122.9) | CI run |
 | tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.874 (pending) | | | CI run |
+| rx250 errors (decode_bit_250k): a 0, then a 1 | 0 | 1: the 0 held -95.0 mV (pending) | | | CI run |
 | amp_mv (amplitude) | >= 250 mV | 401.2 | 312.3 | 418.9 | CI run |
 | decay_db no tone / tone (quench_decay) | >= 80 dB | 131.2 / 108.7 | 127.7 / 96.5 | 136.4 / 111.0 | CI run |
 | kick_mv drains / nb (R1: 5 / 0.5 mV) | | 52.2 / 4.35 | 24.1 / 1.51 | 37.3 / 3.30 | CI run (pending bias_kick) |

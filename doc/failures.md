@@ -246,3 +246,7 @@ named here are in the datasheet's run table or in the README's results.
   osc run at ss_cold gives the f1 sample a 113 ns TTO lead for a tone at f1, so the
   detectors inside the receiver at ss_cold's amplitude are the first suspect. Not analysed
   yet: the run ended too late in the session.
+- **rx250 decides a 0 as a 1 on the extracted core (open: decode_bit_250k).** Frame 0 held
+  -95.0 mV (a 0 sent), the 1 after it 69.1 mV (rx250, CI run of 602af05). Cause: the S2
+  step overcompensates at 250 kb/s (tau_ratio 0.874), the bias DR12 warned of. No attempt
+  yet.
