@@ -50,7 +50,6 @@ foreach line [split $text \n] {
             incr ncap
         }
         X* {
-            set model [lindex $w end-2]
             if {[string match *cap_mim* [lindex $w 3]]} {
                 lappend other [list X [node [lindex $w 1]] [node [lindex $w 2]] [lrange $w 3 end]]
                 continue
