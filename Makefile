@@ -17,23 +17,23 @@ logic: cosim synth
 
 # the main job: the receiver at 500 kb/s at the typical corner, printing the decoded bits and the
 # held differences
-demo: logic
+demo: logic layout extract
 	$(TCLSH) benches/demo.tcl $(CONFIG)
 
 # one bench at one corner while designing
-sim: logic
+sim: logic layout extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # outside CI: the short benches of each block at the crossings of the specified ranges, and the
 # trim with 0.5 and 1 ohm of tank metal at each tank node (bank bench, three corners)
 CROSSINGS := x_tt_cold_hv,x_ss_cold_hv,x_ff_cold_hv,x_ff_hot_lv,x_tt_cold_lv,x_ss_rc_low,x_ff_rc_high
-crossings: logic
+crossings: logic layout extract
 	signoff sim signoff/crossings.toml bank det cmp --corner $(CROSSINGS) --samples 0 -j 6 \
 	  --out build/crossings
 	signoff sim $(CONFIG) bank --corner tt,ss_cold,ff_hot --at rmetal=0.5,1 -j 6 --out build/metal
 
 # outside CI: rx500 at tt with 5 fixed mismatch seeds
-mismatch: logic
+mismatch: logic layout extract
 	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
