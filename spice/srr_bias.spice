@@ -2,8 +2,7 @@
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
 * nb, the ibias diode's gate, feeds only the tail DAC and the static PMOS reference leg;
 * every block that switches (detectors, comparator, vrst) takes the copy nbc, so no edge
-* of theirs reaches the DAC. Supply with ibias: 24.6 uA at tt, 21.7 at ss_cold, 26.9 at
-* ff_hot. Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29); nf = 1.
+* of theirs reaches the DAC. Supply with ibias: about 26.7 uA at tt. Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
 XMen_p enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; minimum inverter
@@ -21,11 +20,15 @@ XMpr pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMpoff pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: PMOS copies off
 
 * COPY OF THE REFERENCE (nbc)
-* The same W=1 L=2 device at the same 2.1 uA as XMn1, diode-connected: nbc = nb, so the
-* mirror rule (W=4 L=2 at 10 uA) holds on nbc, for 2.1 uA instead of 10.
+* Two W=1 L=2 devices at 2.1 uA each, as XMn1, diode-connected: nbc = nb, so the mirror
+* rule (W=4 L=2 at 10 uA) holds on nbc. nbc slews from 0 at start-up: 4.2 uA into 1.6 pF
+* reaches it in 0.3 us (2.1 uA into 3.3 pF took 2 us at ss_cold, and the first valid bit
+* was lost).
 XMp_c nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy, 2.1 uA
+XMp_c2 nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy, 2.1 uA
 XMc nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to XMn1
-XCc nbc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; about 3.3 pF: takes the detectors' and comparator's kicks; 0.2 us to settle
+XMc2 nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to XMn1
+XCc nbc VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF: kicks of detectors and comparator
 XMcoff nbc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: copies off
 
 * IA BIAS

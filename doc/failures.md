@@ -228,19 +228,25 @@ named here are in the datasheet's run table or in the README's results.
   trim: tail code 0 already builds up faster than 100 ns (verification run of b12350b).
   With srr_osc's RC extraction the same crossing trimmed to code 11 (crossings run): the
   gate poly's loss shifted the range. Pending with the tail range.
-- **S2 balance at 250 kb/s on the extracted core (open: tau_balance_250k).** rx250's trim
-  gives tau(f2)/tau(f1) = 0.874 at tt (CI run of 602af05) against 1.070 on the schematic.
-  Cause: with the drawn bank and core the f2 codes lose less than the f1 codes, and at
-  250 kb/s the excess gain is half, so the same 4 % slice overcompensates twice as much.
-  Attempts on the slice fraction: 5 % (1.097 at tt, 500 kb/s), 3.6 % (0.90 at 250 kb/s at
-  ss_cold and ff_hot), 4 % (0.94 to 1.07 on the schematic). Next: a slice fraction that
-  follows the rate pin.
-- **Held difference for bit 0 at tt on the extracted core (open: held_difference).** 25.1 mV
-  against 30 (rx500, CI run of 602af05); bit 1 46.5 mV, ff_hot 38.3 / 57.6 mV, errors 0.
-  Cause, from the same run's osc: the extracted core builds up 6 % faster in the f2 sample
-  (tau_ratio 0.940; 1.058 on the schematic), so a tone at f1 leads the f2 sample by only
-  115 ns of TTO (163 ns on the schematic). No attempt on the extracted core yet; the S2
-  fraction is the first thing to retune (see tau_balance_250k).
+- **S2 balance on the extracted core.** rx250's trim gave tau(f2)/tau(f1) = 0.874 at tt
+  and osc's transient 0.940 (CI run of 602af05), against 1.070 and 1.058 on the schematic;
+  rx500's bit 0 held only 25.1 mV at tt. Cause: with the drawn bank and core the f2 codes
+  lose less than the f1 codes, so f2 needs a larger step; the step also acts about 1.4 times
+  more on 1/tau at 250 kb/s than at 500 kb/s (lower tail code). Attempts, each the trim's AC
+  ratio on the extracted core (bank bench; a copy of its deck with the 250 kb/s target):
+  (1) slices at L=12, 3.1 %: 0.876 at tt, 500 kb/s; (2) L=6, 5.8 %: 1.016 at 500 kb/s,
+  1.117 at 250 kb/s; (3) L=6.6, 5.3 %: 0.987 / 1.005 / 0.994 at tt / ss_cold / ff_hot at
+  500 kb/s, and 0.981 in rx250's own trim at tt. Fix: L=6.6. rx500 at tt then held
+  36.5 / 39.3 mV, at ff_hot 47.0 / 50.2 mV (own runs of 3c65549, signoff sim).
+- **First valid bit lost at ss_cold: the bias of the detectors came up late.** rx500 at
+  ss_cold held bit 0 at -62.9 mV (CI run of 602af05), then -48.9 mV with the S2 step fixed
+  (own run); rx250 at tt held its frame-0 zero at -95.0 mV. The waveforms showed the tank
+  building up in time (supply current up) while det1 began to discharge 200 ns late, and no
+  detector discharging at all in frame 0. Cause: nbc, the copy of the reference that biases
+  the detectors, the comparator and vrst, slewed from 0 with 2.1 uA into 3.3 pF: 2 us after
+  en at ss_cold (own start-up deck of srr_bias and srr_dets), and the detectors' clamp gate
+  followed 0.7 us later, into frame 1. Fix: two copies (4.2 uA) into 1.6 pF; nbc settles in
+  0.3 us and the detectors' bias within 1.6 us at ss_cold (start-up deck).
 - **Bit 0 decoded as 1 at ss_cold on the extracted core (open: decode_01_500k).** rx500,
   CI run of 602af05: held difference -62.9 mV for bit 0, 45.4 mV for bit 1, one error. The
   osc run at ss_cold gives the f1 sample a 113 ns TTO lead for a tone at f1, so the
