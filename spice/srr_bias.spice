@@ -1,22 +1,55 @@
 * srr_bias: every bias current and level of shrsr9, from ibias
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
-* nb, the ibias diode's gate, feeds only the tail DAC and the static PMOS reference leg;
-* every block that switches (detectors, comparator, vrst) takes the copy nbc, so no edge
-* of theirs reaches the DAC. Supply with ibias: 24.6 uA at tt, 21.7 at ss_cold, 26.9 at
+* nb, the DAC's own reference, feeds only the tail DAC; ni, the ibias diode's gate, feeds
+* the static PMOS reference leg; every block that switches (detectors, comparator, vrst)
+* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 24.6 uA at tt, 21.7 at ss_cold, 26.9 at
 * ff_hot. Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
 XMen_p enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; minimum inverter
 XMen_n enb en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; minimum inverter
 
-* REFERENCE DIODE
-XMsw nb en ibias VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series switch, < 10 mV at 10 uA
-XMref nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the mirror rule: W=4 L=2 at 10 uA
-XMoff nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: every mirror off
+* REFERENCE DIODE (ni)
+XMsw ni en ibias VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; series switch, < 10 mV at 10 uA
+XMref ni ni VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; the mirror rule: W=4 L=2 at 10 uA
+XMoff ni enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: every mirror off
 XMdump ibias enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; en = 0: ibias sunk, no floating pin
 
+* DAC REFERENCE (nb)
+* The pairs' need is set by the coil, not the MOS corner: about 150 uA at -40 C and high
+* supply, 340 to 370 uA at 85 C and low supply, within 5 % over process. So nb is its own
+* reference: a weak-inversion PTAT core, I R = n UT ln 8 - Ii R, less a share Ii = VDD / Ri
+* on the same resistor type. The share steepens the rise with temperature (from -40 to
+* 85 C the PTAT alone gives 1.5x, with the share 2.0x, the need 2.2x; the kit's xhigh_po
+* has no temperature coefficient in ngspice) and makes low supply give more, as the need
+* does, without a second resistor corner: what is left is the resistor's +-15 %.
+XMk1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; unit side, weak inversion
+XMk8 vx vn vs VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 8 units
+XRk vs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; about 115 kohm: 0.37 uA at tt
+XMis ri enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: share off
+XRi ri vs VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1000 ; 67 x XRk, about 0.22 uA
+XMkp1 vx vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; PMOS diode, L=4 for its copies
+XMkp2 vn vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy into the unit side
+XMko nb vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8 copies: one finger, 2.95 uA at tt
+XMd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one DAC finger: exact ratio at every corner
+XMdoff nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: DAC off
+XMkoff vn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: core off
+XMkpoff vx en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: core off
+* START-UP
+* st falls on a sink from ni until two core copies lift it; while it is low, the core's
+* NMOS gates are pulled up and its PMOS gates (12 copies, about 1 pF, which the core's own
+* 0.4 uA took 1 us to move) down. The tail is within 0.05 % (tt) to 1.1 % (ss, -40 C,
+* 1.98 V) of its level 2.2 us after en rises.
+XMst vx stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; start: PMOS gates down
+XMsv vn st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; start: NMOS gates up
+XMsi_p stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; inverter
+XMsi_n stb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; inverter
+XMsp st vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; two core copies
+XMsn st ni VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; sink, about 0.1 uA from ibias
+XMsoff st en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: start-up off
+
 * PMOS REFERENCE
-XMn1 pb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; W=1 L=2 of the rule: 2.1 uA
+XMn1 pb ni VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; W=1 L=2 of the rule: 2.1 uA
 XMpr pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; PMOS diode, L=1 for its copies
 XMpoff pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: PMOS copies off
 

@@ -158,17 +158,43 @@ named here are in the datasheet's run table or in the README's results.
   but the slices' drains left the tail by more than 20 mV; (2) L=1.15: drains within 20 mV,
   nb 1.2 mV; (3) a cascode on the tail: no room at ss_cold (tank common mode 0.79 V). The
   kick settles inside the quench: tau_err_pct is 6.2 % at most.
-- **Tail range over the whole specified range (open: tail_range).** No code at tt and ff at
-  -40 C, 1.98 V (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V (code 63 too
-  slow), nor with 0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the
-  tail needed moves about 2.3 times with temperature (150 uA cold and high supply, 340 to
-  370 uA hot and low supply) while the DAC's fingers follow only the process. Attempts: (1)
-  I_lsb 2.9 uA (1.2 % of the tt tail) with 58 base fingers: 23 spare codes at tt; (2) L=2
-  fingers: LSB better, range worse (ss_cold at code 6, 250 kb/s below code 0); (3) estimate
-  of a reference rising as T^1.5 to T^2 (constant-gm cell): not built.
-- **LSB over the whole code range (open: tail_lsb).** Within +-10 % only over codes 14 to
-  43 at tt. Cause: the tail node falls 137 mV over the codes and the fingers sit 60 to 140 mV
-  above Vdsat. Attempt: L=2 fingers, +-14 %, reverted.
+- **Tail range over the whole specified range.** No code at tt and ff at -40 C, 1.98 V
+  (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V (code 63 too slow), nor with
+  0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the tail needed moves
+  about 2.3 times with temperature (150 uA cold and high supply, 340 to 370 uA hot and low
+  supply, within 5 % over process) while the DAC's fingers followed only the process.
+  Attempts: (1) I_lsb 2.9 uA (1.2 % of the tt tail) with 58 base fingers: 23 spare codes at
+  tt; (2) L=2 fingers: LSB better, range worse (ss_cold at code 6, 250 kb/s below code 0).
+  Fix: the DAC on its own reference nb (srr_bias), a PTAT core less a VDD / R share, and
+  54 base fingers of W=4: codes 17 to 45 at the three corners and the seven crossings, 17
+  spare at least, tau ratio 0.965 to 1.046 (bank, signoff sim, runs b3_*). With 0.5 ohm of
+  tank metal at tt the trim takes code 60 (bank, --at rmetal=0.5).
+- **PTAT reference alone.** The first DAC reference, a weak-inversion PTAT core over
+  xhigh_po into a one-finger diode, left the tail needed spread 1.93 times in finger units
+  over the ten points (cold, res low against hot, res high): 9 spare codes only with an
+  LSB of 2.1 % at ff, -40 C, 1.98 V. Cause: the kit's xhigh_po has no temperature
+  coefficient in ngspice (its body is a voltage-dependent expression), so the core rose
+  1.5 times from -40 to 85 C against the need's 2.2. Tried: the core in moderate inversion
+  (2.26 times: the 1 / R^2 law doubles the resistor's spread); a long diode against the
+  fingers (W=8 L=4 on W=4 L=1.2: 1.70 times, but on the models' L-dependence of the
+  threshold). Fix: a share VDD / Ri of the same resistor type subtracted in the core:
+  1.42 times, the resistor's +-15 % being most of it.
+- **DAC in triode at 85 C, 1.62 V.** With W=1 fingers at 4.7 uA the tail node (0.175 V)
+  sat below the fingers' Vdsat (0.228 V): code 55 and a trim ratio of 0.878 (bank,
+  x_ff_hot_lv). Cause: the fingers' current now rises with temperature while vcmn's replica
+  runs on a fixed current. Fix: W=4 fingers at the same count (47 mV of headroom there,
+  ratio 0.97), slices W=0.84 L=3.3 (four times the W/L, as the fingers), switches of bits
+  2 to 5 doubled.
+- **Slow start of the DAC reference.** The core (W=5 L=1, 8 and 64 units) reached its
+  current only 1.1 us after en at ss_cold, and nb 1.2 us after; a follower that charged nb
+  first changed nothing. Cause: the core's 0.3 uA on about 1 pF of PMOS gates and 3 pF of
+  NMOS gates. Fix: 2 and 16 units, and the start-up pulls the PMOS gates down as well as
+  the NMOS gates up: 0.05 % (tt) to 1.1 % (ss, -40 C, 1.98 V) 2.2 us after en (own deck).
+- **LSB over the whole code range.** Within +-10 % only over codes 14 to 43 at tt. Cause:
+  the tail node falls 137 mV over the codes and the fingers sit 60 to 140 mV above Vdsat.
+  Attempt: L=2 fingers, +-14 %, reverted. Fix: W=4 fingers (below), 150 mV above Vdsat at
+  the tt trim: -9.4 / +5.1 % of the mean step over codes 0 to 63, -2.1 / +3.2 % over the
+  codes trimmed (17 to 45) (own deck on the bank bench's netlist at tt).
 - **Front power (open: power).** 340 uA (0.612 mW) at tt without the logic, against
   0.56 mW. Cause: the tail trims to 235 uA at tt for 274 mV of amplitude at ss_cold; a
   wider pair needs less tail but gives less amplitude.
