@@ -2,8 +2,9 @@
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
 * nb, the DAC's own reference, feeds only the tail DAC; ni, the ibias diode's gate, feeds
 * the static PMOS reference leg; every block that switches (detectors, comparator, vrst)
-* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 24.6 uA at tt, 21.7 at ss_cold, 26.9 at
-* ff_hot. Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29); nf = 1.
+* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 28.7 uA at
+* tt, 24.2 at ss_cold, 33.0 at ff_hot; 10.0 with en low. Junctions: as = ad = 0.29 W,
+* ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
 XMen_p enb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; minimum inverter

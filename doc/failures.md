@@ -192,7 +192,7 @@ named here are in the datasheet's run table or in the README's results.
   the NMOS gates up: 0.05 % (tt) to 1.1 % (ss, -40 C, 1.98 V) 2.2 us after en (own deck).
 - **LSB over the whole code range.** Within +-10 % only over codes 14 to 43 at tt. Cause:
   the tail node falls 137 mV over the codes and the fingers sit 60 to 140 mV above Vdsat.
-  Attempt: L=2 fingers, +-14 %, reverted. Fix: W=4 fingers (below), 150 mV above Vdsat at
+  Attempt: L=2 fingers, +-14 %, reverted. Fix: W=4 fingers (above), 150 mV above Vdsat at
   the tt trim: -9.4 / +5.1 % of the mean step over codes 0 to 63, -2.1 / +3.2 % over the
   codes trimmed (17 to 45) (own deck on the bank bench's netlist at tt).
 - **Front power (open: power).** 340 uA (0.612 mW) at tt without the logic, against
