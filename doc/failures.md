@@ -167,8 +167,9 @@ named here are in the datasheet's run table or in the README's results.
   tt; (2) L=2 fingers: LSB better, range worse (ss_cold at code 6, 250 kb/s below code 0).
   Fix: the DAC on its own reference nb (srr_bias), a PTAT core less a VDD / R share, and
   54 base fingers of W=4: codes 17 to 45 at the three corners and the seven crossings, 17
-  spare at least, tau ratio 0.965 to 1.046 (bank, signoff sim, runs b3_*). With 0.5 ohm of
-  tank metal at tt the trim takes code 60 (bank, --at rmetal=0.5).
+  spare at least, tau ratio 0.965 to 1.046 (bank, signoff sim, runs b3_*). Still open: with
+  0.5 ohm of tank metal (0.08 ohm drawn) the tail needed rises 40 % and the trim takes code
+  63 at tt (337 uA) and 56 at ff_hot (bank, --at rmetal=0.5).
 - **PTAT reference alone.** The first DAC reference, a weak-inversion PTAT core over
   xhigh_po into a one-finger diode, left the tail needed spread 1.93 times in finger units
   over the ten points (cold, res low against hot, res high): 9 spare codes only with an
