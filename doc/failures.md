@@ -158,9 +158,9 @@ named here are in the datasheet's run table or in the README's results.
   but the slices' drains left the tail by more than 20 mV; (2) L=1.15: drains within 20 mV,
   nb 1.2 mV; (3) a cascode on the tail: no room at ss_cold (tank common mode 0.79 V). The
   kick settles inside the quench: tau_err_pct is 6.2 % at most.
-- **Tail range over the whole specified range.** No code at tt and ff at -40 C, 1.98 V
-  (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V (code 63 too slow), nor with
-  0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the tail needed moves
+- **Tail range over the whole specified range (open: tail_range, tank metal).** No code
+  at tt and ff at -40 C, 1.98 V (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V
+  (code 63 too slow), nor with 0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the tail needed moves
   about 2.3 times with temperature (150 uA cold and high supply, 340 to 370 uA hot and low
   supply, within 5 % over process) while the DAC's fingers followed only the process.
   Attempts: (1) I_lsb 2.9 uA (1.2 % of the tt tail) with 58 base fingers: 23 spare codes at
