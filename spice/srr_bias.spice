@@ -2,8 +2,8 @@
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
 * nb, the DAC's own reference, feeds only the tail DAC; ni, the ibias diode's gate, feeds
 * the static PMOS reference leg; every block that switches (detectors, comparator, vrst)
-* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 30.8 uA at
-* tt, 25.8 at ss_cold, 35.6 at ff_hot; 10.0 with en low. Junctions: as = ad = 0.29 W,
+* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 30.6 uA at
+* tt, 25.8 at ss_cold, 35.1 at ff_hot; 10.0 with en low. Junctions: as = ad = 0.29 W,
 * ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
@@ -20,18 +20,19 @@ XMdump ibias enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 * The pairs' need is set by the coil, not the MOS corner: about 150 uA at -40 C and high
 * supply, 340 to 370 uA at 85 C and low supply, within 5 % over process. So nb is its own
 * reference: a weak-inversion PTAT core, I R = n UT ln 8 - Ii R, less a share Ii = VDD / Ri
-* on the same resistor type. The share steepens the rise with temperature (from -40 to
-* 85 C the PTAT alone gives 1.5x, with the share 2.0x, the need 2.2x; the kit's xhigh_po
-* has no temperature coefficient in ngspice) and makes low supply give more, as the need
-* does, without a second resistor corner: what is left is the resistor's +-15 %.
+* on the same resistor type, which steepens the rise with temperature and makes low supply
+* give more, as the need does. ngspice leaves out the kit's temperature coefficient of
+* xhigh_po (-2.5e-3/K in its model; a constant 110 kohm from -40 to 85 C here), so the
+* share is sized for both: the trim keeps >= 8 spare codes at each end at every corner and
+* crossing with the resistor as simulated, and with it scaled by the kit's coefficient.
 XMk1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; unit side, weak inversion
 XMk8 vx vn vs VSS sky130_fd_pr__nfet_01v8 w=5 l=1 m=16 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 8 units
-XRk vs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=15 ; about 115 kohm: 0.37 uA at tt
+XRk vs VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=19.3 ; about 142 kohm
 XMis ri enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: share off
-XRi ri vs VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1000 ; 67 x XRk, about 0.22 uA
+XRi ri vs VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2200 ; 114 x XRk: the share
 XMkp1 vx vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; PMOS diode, L=4 for its copies
 XMkp2 vn vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy into the unit side
-XMko nb vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8 copies: one finger, 2.95 uA at tt
+XMko nb vx VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8 copies: one finger, 2.81 uA at tt
 XMd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one DAC finger: exact ratio at every corner
 XMdoff nb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: DAC off
 XMkoff vn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: core off

@@ -1,5 +1,5 @@
 * srr_tail: 6-bit tail-current DAC of the NMOS pair, with the S2 step as a fixed fraction
-.subckt srr_tail VDD VSS tail c0 c1 c2 c3 c4 c5 s2 nb vcmn
+.subckt srr_tail VDD VSS tail c0 c1 c2 c3 c4 c5 s2 x2 nb vcmn
 * I = I_base + code x I_lsb. Every finger is W=4 L=1.2, a copy of the one-finger diode on
 * nb (srr_bias), so I follows that reference alone. W=4: at 85 C and 1.62 V a finger carries
 * 4.7 uA on a 0.17 V tail node, and a W=1 finger's Vdsat (0.23 V) left it in triode.
@@ -11,11 +11,21 @@
 * not simulated). Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29).
 
 * BASE
-XMb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 m=54 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 54 fingers, 159 uA at tt
-XMbs ds nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3.3 m=27 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; its slices, one per two fingers
+XMb tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 m=48 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 48 fingers
+XMbs ds nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3.3 m=24 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; its slices, one per two fingers
+
+* RATE GROUP
+* six more base fingers at 500 kb/s only: 250 kb/s needs about six codes less, so both
+* rates trim to the same codes and keep the same spare codes at each end
+XMr dr nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 m=6 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 6 fingers
+XMrs er nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3.3 m=3 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; 3 slices
+XSr tail x2b dr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; switch, as bit 3's
+XSsr ds x2b er VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; slice switch
+XMx2i_p x2b x2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; inverter
+XMx2i_n x2b x2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; inverter
 
 * BINARY BITS
-XMu0 d0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; I_lsb, 2.95 uA at tt
+XMu0 d0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1.2 m=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; I_lsb, 2.81 uA at tt
 XMus0a e0 nb f0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; half a slice: two in series
 XMus0b f0 nb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3.3 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; (the unit twice: an exact half)
 XS0 tail c0 d0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; switch, 7 mV at tt
