@@ -11,11 +11,13 @@ threshold is used. The coil (20 nH, Q = 20) and the input match sit on the board
 ## How it works
 
 The tail current flows through the whole frame and the quench switch alone holds the tank,
-so the tail DAC's drains and its reference node nb never step at a frame edge; every other
-block takes a copy of the reference (nbc). The DAC is 58 base fingers and 63 binary fingers
-on nb, each carrying a 4 % slice that s2 steers between the tail and a dummy held at the tail
-node from the Q2 start: the S2 step is the same fraction of the tail at every code, and
-balances the coil's lower loss at f2 (tau(f2)/tau(f1) 0.96 to 1.06 at the three corners).
+so the tail DAC's drains and its reference node nb never step at a frame edge. nb is the
+DAC's own reference, a PTAT core less a share proportional to the supply, because the pairs'
+need follows the coil, temperature and supply rather than the MOS corner; every other block
+takes a copy of ibias (nbc). The DAC is 48 base fingers, 6 more at 500 kb/s only, and 63
+binary fingers on nb, each pair of fingers carrying a 5.2 % slice that s2 steers between
+the tail and a dummy held at the tail node from the Q2 start: the S2 step is the same
+fraction of the tail at every code, and balances the coil's lower loss at f2.
 Each detector is an LVT pair AC-coupled across the tank; once the envelope passes a dead zone
 of about 6 I_q it steers a static-gate clamp current of about 1 uA out of its hold cap, so the
 held difference is I_clamp dTTO / C_h with no mirror in the signal path. srr_osc, srr_bank

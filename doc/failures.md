@@ -160,16 +160,29 @@ named here are in the datasheet's run table or in the README's results.
   kick settles inside the quench: tau_err_pct is 6.2 % at most.
 - **Tail range over the whole specified range (open: tail_range, tank metal).** No code
   at tt and ff at -40 C, 1.98 V (code 0 already too fast) nor at tt and ss at 85 C, 1.62 V
-  (code 63 too slow), nor with 0.5 ohm of tank metal at tt and ff_hot (bank bench, --at). Cause: the tail needed moves
-  about 2.3 times with temperature (150 uA cold and high supply, 340 to 370 uA hot and low
-  supply, within 5 % over process) while the DAC's fingers followed only the process.
-  Attempts: (1) I_lsb 2.9 uA (1.2 % of the tt tail) with 58 base fingers: 23 spare codes at
-  tt; (2) L=2 fingers: LSB better, range worse (ss_cold at code 6, 250 kb/s below code 0).
-  Fix: the DAC on its own reference nb (srr_bias), a PTAT core less a VDD / R share, and
-  54 base fingers of W=4: codes 17 to 45 at the three corners and the seven crossings, 17
-  spare at least, tau ratio 0.965 to 1.046 (bank, signoff sim, runs b3_*). Still open: with
-  0.5 ohm of tank metal (0.08 ohm drawn) the tail needed rises 40 % and the trim takes code
-  63 at tt (337 uA) and 56 at ff_hot (bank, --at rmetal=0.5).
+  (code 63 too slow), nor with 0.5 ohm of tank metal at tt and ff_hot (bank bench, --at).
+  Cause: the tail needed moves about 2.3 times with temperature (150 uA cold and high
+  supply, 340 to 370 uA hot and low supply, within 5 % over process) while the DAC's
+  fingers followed only the process. Attempts: (1) I_lsb 2.9 uA (1.2 % of the tt tail) with
+  58 base fingers: 23 spare codes at tt; (2) L=2 fingers: LSB better, range worse (ss_cold
+  at code 6, 250 kb/s below code 0). Fix: the DAC on its own reference nb (srr_bias), a
+  PTAT core less a VDD / R share, W=4 fingers, and six base fingers that follow the rate
+  (see the two entries below): codes 8 to 50 at the three corners and the seven crossings
+  (bank, signoff sim, 534fbfb), 10 / 28 / 49 at 250 kb/s at x_ff_cold_hv / tt /
+  x_ff_rc_high. Still open: with 0.5 ohm of tank metal (0.08 ohm drawn) the tail needed
+  rises 40 % and the trim took code 63 at tt (bank, --at rmetal=0.5, before the retune).
+- **Reference sized on a resistor without its temperature coefficient.** The first sizing
+  of the share (XRk L=15, XRi L=1000) gave codes 17 to 45 in simulation, but ngspice leaves
+  out the kit's coefficient of xhigh_po (tc1 -2.47e-3/K in its model; 110.40 / 110.41 /
+  110.39 kohm at -40 / 27 / 85 C in an own op deck). With each resistor's length scaled by
+  that coefficient at the corner's temperature the trim went to code 61 at ss, -40 C, 1.98 V
+  (2 spare) and 65 by a DC fit of the finger current against the need. Cause: the share
+  made the rise steeper than the need once the resistor falls with temperature. Fix: a DC fit
+  over the ten points in both views (own deck; the need from the bank trims) and a smaller
+  share, XRk L=19.3, XRi L=2200: codes 8 to 50 as simulated and 15 to 54 with the
+  coefficient (bank trims at ss_cold, x_ss_cold_hv, ff_hot, x_ff_rc_high on copies of the
+  run with the scaled lengths). A smaller share alone left 250 kb/s (about six codes lower)
+  at code 3 at ff, -40 C, 1.98 V; so six base fingers are switched off by x2 at 250 kb/s.
 - **PTAT reference alone.** The first DAC reference, a weak-inversion PTAT core over
   xhigh_po into a one-finger diode, left the tail needed spread 1.93 times in finger units
   over the ten points (cold, res low against hot, res high): 9 spare codes only with an
@@ -190,7 +203,8 @@ named here are in the datasheet's run table or in the README's results.
   current only 1.1 us after en at ss_cold, and nb 1.2 us after; a follower that charged nb
   first changed nothing. Cause: the core's 0.3 uA on about 1 pF of PMOS gates and 3 pF of
   NMOS gates. Fix: 2 and 16 units, and the start-up pulls the PMOS gates down as well as
-  the NMOS gates up: 0.05 % (tt) to 1.1 % (ss, -40 C, 1.98 V) 2.2 us after en (own deck).
+  the NMOS gates up: 0.05 % (tt) to 1.1 % (ss, -40 C, 1.98 V) 2.2 us after en (own deck,
+  before the retune above).
 - **LSB over the whole code range.** Within +-10 % only over codes 14 to 43 at tt. Cause:
   the tail node falls 137 mV over the codes and the fingers sit 60 to 140 mV above Vdsat.
   Attempt: L=2 fingers, +-14 %, reverted. Fix: W=4 fingers (above), 150 mV above Vdsat at
