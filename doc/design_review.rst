@@ -10,7 +10,9 @@ covers it. Runs named here:
   blocks before any was drawn (2026-12-21);
 - *tt integration runs*: the same at tt on the drawn and extracted srr_osc, srr_bank and
   srr_dets (2026-12-21);
-- *crossings run*: ``make crossings`` (signoff/crossings.toml; 2026-12-21);
+- *crossings run*: ``make crossings`` (signoff/crossings.toml; on bff9736, 2026-12-21);
+- *own runs of bff9736*: ``signoff sim`` of osc, bank, rx500 and rx250 on the final circuits
+  with the drawn cells extracted (2026-12-21);
 - *CI run*: ``.ci/run`` on a clean clone of the final commit (README, Results).
 
 Severity: serious (a row or the decision at risk), moderate (a budget), minor.
@@ -106,7 +108,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - rx250 sends a 0 then a 1; a wrong held sign is an error in either frame
      - decode_bit_250k
-     - CI run
+     - rx250 at tt: the 1 decoded (25.2 mV), frame 0's 0 held -8.1 mV, the wrong sign
+       (own run of bff9736; start-up of the detectors' clamp gate): pending
    * - DR13
      - tail current at 250 kb/s
      - minor
@@ -122,20 +125,20 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
    * - R1
      - the tail DAC kicks the shared reference at every frame edge
      - serious
-     - tail flows through the quench; DAC keeps nb, the others take nbc; S2 steered to a
-       dummy held at the tail
+     - tail flows through the quench; the DAC has its own reference nb (a PTAT core, no
+       switching block on it), the others take nbc; S2 steered to a dummy held at the tail
      - osc kick_mv, tau_err_pct (own row tau_agreement)
-     - tau_err_pct <= 6.2 % (schematic runs), met; kick_mv 58 / 22 / 34 mV drains and 5.1 /
-       1.2 / 2.2 mV nb against 5 and 0.5 mV: pending (bias_kick), the bank's switching
-       moves the tank common mode at the Q2 and C starts
+     - tau_err_pct <= 4.4 % (own runs of bff9736), met; kick_mv 22.0 / 74.7 mV drains and
+       0.78 / 0.94 mV nb at ss_cold / ff_hot against 5 and 0.5 mV: pending (bias_kick), the
+       bank's switching moves the tank common mode at the Q2 and C starts
    * - R2
      - the held difference is a small difference of two large discharges
      - serious
      - no mirror between clamp and h; static-gate clamp sources of W=1.5 L=20
      - det_offset, det_gain
      - gain_err_pct -0.93 / -1.44 / -1.25 %; clamp matching 0.52 % sigma against 0.4 %
-       (pending: det_clamp_match); the whole-receiver mismatch run (make mismatch) was not
-       run
+       (pending: det_clamp_match); make mismatch (5 seeds, rx500 at tt, on 72e210d): errors
+       0, held differences 24.6 to 57.8 mV, one sample under 30 (pending: mismatch_run)
    * - R3
      - hold nodes leave the mirror's range at ff_hot
      - serious
@@ -153,8 +156,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - the S2 fraction balances both rates; rx250 prints the trim's ratio; a 1 after a 0
      - own row tau_balance_250k; decode_bit_250k
-     - AC ratio 1.070 tt, 0.940 ss_cold, 0.987 ff_hot at 250 kb/s (own ngspice runs of the
-       trim); CI run
+     - rx250's trim 0.991 at tt (own run of bff9736), met; six base fingers follow the
+       rate, so both rates trim to the same codes (10 / 28 / 49 at the extremes and tt)
    * - R6
      - measurements that read the wrong data or check nothing
      - serious
@@ -175,8 +178,9 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - S2 as a fixed fraction of every finger
      - tau_balance; the crossings; own rows decode_cold and held_difference_cold
-     - balance met at the three corners; at tt, -40 C, 1.98 V no tail code exists (code 0
-       too fast): pending (tail_range)
+     - balance met at the three corners; tt, -40 C, 1.98 V trims to code 18 and decodes
+       (45.7 / 61.1 mV; own run of bff9736); codes 8 to 50 at every crossing; with 0.5 ohm
+       of tank metal no code at tt (pending: tail_range)
    * - P1
      - the detectors' quiescent current gives an offset of its own
      - serious
@@ -192,17 +196,20 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
    * - P3
      - steering the tail into a dump cannot start up in time
      - serious
-     - the tail flows through the quench; nbc decoupled by 3.2 pF (0.2 us)
+     - the tail flows through the quench; nbc from two copies into 1.6 pF (0.3 us; 2.1 uA
+       into 3.3 pF took 2 us at ss_cold and lost the first valid bit)
      - rx500 settle_pct; the first valid bit
-     - CI run
+     - settle_pct -0.146 / -0.146 / -0.091 %, first valid bit decoded at the three corners
+       (own runs of bff9736); met
    * - P4
      - power and the DAC's top range
      - serious
      - IA at 62 uA; code registers on a gated clock (logic 7.7 uA, was 11); tank metal
        0.08 ohm (osc) and 0.10 ohm (bank) calculated
      - rx500 power_mw; bank with rmetal 0.5 and 1 ohm
-     - front 0.612 mW at tt without logic (schematic runs): pending (power); with 0.5 ohm
-       no tail code at tt and ff_hot: pending (tail_range)
+     - 0.639 mW at tt with the logic (own run of bff9736): pending (power); with 0.5 ohm
+       no tail code at tt and ss_cold, code 62 at ff_hot (make crossings' metal run):
+       pending (tail_range)
    * - P5
      - the CI budget on extracted netlists
      - moderate
@@ -212,9 +219,10 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
    * - case 1
      - start-up from en unchecked
      - serious
-     - rx benches start from en = 0 and raise en at 40 ns
+     - rx benches start from en = 0 and raise en at 40 ns; nbc's start-up sped up (P3)
      - rx500 settle_pct and the first valid bit
-     - CI run
+     - first valid bit decoded at tt, ss_cold, ff_hot and at -40 C, 1.98 V (own runs of
+       bff9736); met
    * - case 2
      - C-only extraction leaves out the tank's wiring loss
      - serious
@@ -223,3 +231,23 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
        resistance (0.33 ohm to the fixed gates, 0.10 ohm to the units)
      - bank_q on the RC-extracted bank (signoff/srr_bank.toml)
      - bank_q 165.5 / 148.8 / 180.8 (signoff run of srr_bank.toml); met
+
+Crossings
+---------
+
+``make crossings`` on bff9736 (bank, det and cmp at the seven crossings; the bank with 0.5
+and 1 ohm of metal at each tank node at tt, ss_cold and ff_hot):
+
+- bank: every crossing trims, tail codes 18 (tt, -40 C, 1.98 V), 30 (ss, -40 C, 1.98 V), 8
+  (ff, -40 C, 1.98 V), 33 (ff, 85 C, 1.62 V), 22 (tt, -40 C, 1.62 V), 14 (ss, res and cap
+  low), 50 (ff, res and cap high); fmin 814.6 to 880.3 MHz, fmax 934.9 to 963.0 MHz, step
+  0.87 to 1.47 MHz.
+- cmp: met at every crossing (offset -0.02 mV nominal, decision 0.46 to 2.48 ns).
+- det: met at six crossings; at ff, 85 C, 1.62 V the detectors do not discharge (pending
+  det_hot_low). The bench drives them there with ss_cold's tank amplitude (0.25 V) chosen
+  from the supply, while the tank trims to 364 uA at that crossing; the receiver at that
+  crossing decodes, errors 0, 35.6 / 56.4 mV (own run of bff9736).
+- tank metal: with 0.5 ohm at each node no tail code at tt and ss_cold, code 62 at ff_hot;
+  with 1 ohm none (pending tail_range). The drawn tank has about 0.18 ohm in all.
+- rx500 at -40 C, 1.98 V (the own rows' point, run at each corner): errors 0; 45.7 / 61.1 mV
+  at tt, 26.3 / 52.6 mV at ss, 29.4 / 73.4 mV at ff (own runs of bff9736).

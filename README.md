@@ -42,47 +42,57 @@ benches run on their extractions.
 
 ## Results
 
-Runs behind the figures: *schematic runs* (`signoff sim signoff/shrsr9.toml BENCH --corner C`
-on the redesigned blocks before they were drawn, 2026-12-21), the *CI run* (`.ci/run` on a
-clean clone of 602af05, 2026-12-21; the trims below are its), and each drawn cell's own
-`signoff run`. doc/design_review.rst names the run of every figure; signoff/pending lists what
-is not met.
+Runs behind the figures: *own runs of bff9736* (`signoff sim signoff/shrsr9.toml BENCH
+--corner C`, or signoff/crossings.toml, on the drawn and extracted srr_osc, srr_bank and
+srr_dets, 2026-12-21), the *CI run* (`.ci/run` on a clean clone of the final commit; see
+the end of this section), and each drawn cell's own `signoff run`. doc/design_review.rst
+names the run of every figure; signoff/pending lists what is not met.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 102.3 / 96.2 | 99.1 / 94.5 | 100.7 / 94.8 | CI run (extracted core) |
-| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | 3.61 / 4.31 | 2.98 / 3.40 | 3.45 / 3.61 | CI run |
-| tau_ac_ns f1 / f2 from the trim | | 98.7 / 92.2 | 96.2 / 91.4 | 97.3 / 91.5 | CI run (extracted core) |
-| tail code (of 63) | >= 6 spare | 24 | 14 | 45 | CI run |
-| tau_ratio f2 / f1 (tau_balance) | 0.9 to 1.1 | 0.940 | 0.954 | 0.942 | CI run |
-| tto_ns f1 / f2 sample, tone at f1 (dtto) | | 240.4 / 355.8 (115.4) | 217.6 / 331.0 (113.4) | 237.1 / 360.1 (122.9) | CI run |
-| tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.874 (pending) | | | CI run |
-| rx250 errors (decode_bit_250k): a 0, then a 1 | 0 | 1: the 0 held -95.0 mV (pending) | | | CI run |
-| amp_mv (amplitude) | >= 250 mV | 401.2 | 312.3 | 418.9 | CI run |
-| decay_db no tone / tone (quench_decay) | >= 80 dB | 131.2 / 108.7 | 127.7 / 96.5 | 136.4 / 111.0 | CI run |
-| kick_mv drains / nb (R1: 5 / 0.5 mV) | | 52.2 / 4.35 | 24.1 / 1.51 | 37.3 / 3.30 | CI run (pending bias_kick) |
-| front_ua (front with ibias, no logic) | | 338.0 | 240.4 | 457.3 | CI run |
-| dac_headroom_mv | >= 50 mV | 78.1 | 75.7 | 55.2 | CI run |
-| bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 847.3 / 948.5 / 1.09 | 823.7 / 945.6 / 1.47 | 869.1 / 951.4 / 0.75 | verification runs on the extracted cells |
+| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | CI run | 102.7 / 101.1 | 101.2 / 106.1 | own runs of bff9736 |
+| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | CI run | 2.95 / 3.40 | 3.50 / 4.37 | own runs of bff9736 |
+| tau_ratio f2 / f1, transient (tau_balance) | 0.9 to 1.1 | CI run | 0.985 | 1.048 | own runs of bff9736 |
+| trim's AC ratio at 500 kb/s | | 0.996 | 0.981 | 1.039 | bank, own runs of bff9736 |
+| tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.991 | | | rx250's trim, own run of bff9736 |
+| tail code (of 63), 500 kb/s | >= 6 spare | 28 | 37 | 25 | own runs of bff9736 |
+| tto_ns f1 / f2 sample, tone at f1 (dtto) | | CI run | 220.2 / 346.1 (125.9) | 237.3 / 401.2 (163.9) | own runs of bff9736 |
+| amp_mv (amplitude) | >= 250 mV | CI run | 306.3 | 416.3 | own runs of bff9736 |
+| decay_db no tone / tone (quench_decay) | >= 80 dB | CI run | 136.4 / 96.3 | 143.4 / 111.0 | own runs of bff9736 |
+| kick_mv drains / nb (R1: 5 / 0.5 mV) | | CI run | 22.0 / 0.78 | 74.7 / 0.94 | own runs of bff9736 (pending bias_kick) |
+| front_ua (front with ibias, no logic) | | CI run | 243.5 | 464.4 | own runs of bff9736 |
+| dac_headroom_mv | >= 50 mV | CI run | 143.1 | 133.9 | own runs of bff9736 |
+| bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 844.5 / 944.7 / 1.08 | 823.6 / 945.5 / 1.47 | 869.1 / 951.4 / 0.75 | own runs of bff9736 |
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | schematic runs |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | schematic runs |
-| rx500 errors (decode_01_500k) | 0 | 0 | 1 (pending) | 0 | CI run |
-| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 25.1 / 46.5 (pending) | -62.9 / 45.4 (pending) | 38.3 / 57.6 | CI run |
-| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 512.3 / 492.3 | 597.5 / 551.8 | 467.2 / 451.8 | CI run |
-| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.628, 1.256 | 0.403, 0.806 | 0.931, 1.861 | CI run |
+| rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | own runs of bff9736 |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 37.4 / 43.1 | 26.0 / 43.1 (pending) | 36.0 / 63.6 | own runs of bff9736 |
+| rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 45.7 / 61.1 | 0, 26.3 / 52.6 | 0, 29.4 / 73.4 | own runs of bff9736 |
+| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 499.4 | 548.4 | 465.2 | own runs of bff9736 |
+| rx500 settle_pct (start-up, first valid frame) | | -0.146 | -0.146 | -0.091 | own runs of bff9736 |
+| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.639, 1.278 | 0.409, 0.819 | 0.945, 1.889 | own runs of bff9736 |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
-The receiver rows (decode, held difference, hold floor, power, energy) are those of the CI run
-(build/signoff/shrsr9/spec/table.md), which had not finished when this table was written.
+rx250 at tt (own run of bff9736): trim tau_ratio 0.991 (tau_balance_250k), tail code 28, the 1 decoded with 25.2 mV, power 0.607 mW; frame 0's 0, the first frame after en, held -8.1 mV, the wrong sign, so decode_bit_250k stays pending.
+
+Tail trims over the specified range (bank, own runs of bff9736): codes 18 / 30 / 8 at tt /
+ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C, 1.62 V, 14 at ss with
+res and cap low, 50 at ff with res and cap high; at 250 kb/s 28 at tt, 10 and 49 at the two
+extremes. With the kit's temperature coefficient of xhigh_po applied by hand (ngspice leaves
+it out): 54 at ss_cold, 45 at ss, -40 C, 1.98 V, 15 at ff_hot, 36 at ff with res and cap
+high.
+
+make mismatch (rx500 at tt, 5 fixed seeds, on 72e210d, before the last bias and DAC
+changes): errors 0 in every sample; held differences 24.6 to 57.8 mV (sample 2: 24.6 / 29.2).
 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
 
-Run times: rx500 3376 / 3434 / 3383 s at tt / ss_cold / ff_hot in the CI run (extracted core, eight runs at once; pending rx500_time); osc 756 to 850 s a corner on the schematic and about 43 minutes on the extracted
-core in the CI run (eight runs at once; the bench allows 60); bank about 1 minute a corner on the reduced extraction; det 38 to
-46 s nominal and 15.5 s a mismatch sample; srr_bank.toml's bank_q 5 to 7 minutes a corner on
-the RC extraction.
+Run times: rx500 2418 to 2630 s a corner in the own runs of bff9736 (ten runs at once on
+eight cores; pending rx500_time); osc about 40 minutes a corner on the extracted core; bank
+about 1 minute a corner on the reduced extraction; det 38 to 46 s nominal and 15.5 s a
+mismatch sample; srr_bank.toml's bank_q 5 to 7 minutes a corner on the RC extraction.
 
 ## Pins (subcircuit `shrsr9`)
 

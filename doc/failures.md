@@ -268,7 +268,8 @@ named here are in the datasheet's run table or in the README's results.
 - **Cold with high supply on the extracted core.** rx500 at tt, -40 C, 1.98 V stops in the
   trim: tail code 0 already builds up faster than 100 ns (verification run of b12350b).
   With srr_osc's RC extraction the same crossing trimmed to code 11 (crossings run): the
-  gate poly's loss shifted the range. Pending with the tail range.
+  gate poly's loss shifted the range. Fixed with the tail range: code 18 at that point,
+  errors 0, 45.7 / 61.1 mV (own run of bff9736).
 - **S2 balance on the extracted core.** rx250's trim gave tau(f2)/tau(f1) = 0.874 at tt
   and osc's transient 0.940 (CI run of 602af05), against 1.070 and 1.058 on the schematic;
   rx500's bit 0 held only 25.1 mV at tt. Cause: with the drawn bank and core the f2 codes
@@ -279,6 +280,12 @@ named here are in the datasheet's run table or in the README's results.
   1.117 at 250 kb/s; (3) L=6.6, 5.3 %: 0.987 / 1.005 / 0.994 at tt / ss_cold / ff_hot at
   500 kb/s, and 0.981 in rx250's own trim at tt. Fix: L=6.6. rx500 at tt then held
   36.5 / 39.3 mV, at ff_hot 47.0 / 50.2 mV (own runs of 3c65549, signoff sim).
+- **Slices on the W=4 fingers.** Slices of four times the W/L (W=0.84 L=3.3) carried
+  4.8 % of a pair of fingers, not 5.3 %: AC ratio 0.972 / 0.964 / 1.008 at tt / ss_cold /
+  ff_hot, and rx500 at ss_cold held bit 0 at only 25.1 mV against 45.5 mV for bit 1 (own
+  runs of c523dd3). Cause: narrow and wide devices scale differently in the kit's models
+  (see "Width-ratio mirrors"). Fix: L=3.0, 5.2 % by an own op deck: 0.996 / 0.981 / 1.039
+  (bank trims of bff9736).
 - **First valid bit lost at ss_cold: the bias of the detectors came up late.** rx500 at
   ss_cold held bit 0 at -62.9 mV (CI run of 602af05), then -48.9 mV with the S2 step fixed
   (own run); rx250 at tt held its frame-0 zero at -95.0 mV. The waveforms showed the tank
@@ -288,12 +295,20 @@ named here are in the datasheet's run table or in the README's results.
   en at ss_cold (own start-up deck of srr_bias and srr_dets), and the detectors' clamp gate
   followed 0.7 us later, into frame 1. Fix: two copies (4.2 uA) into 1.6 pF; nbc settles in
   0.3 us and the detectors' bias within 1.6 us at ss_cold (start-up deck).
-- **Bit 0 decoded as 1 at ss_cold on the extracted core (open: decode_01_500k).** rx500,
-  CI run of 602af05: held difference -62.9 mV for bit 0, 45.4 mV for bit 1, one error. The
-  osc run at ss_cold gives the f1 sample a 113 ns TTO lead for a tone at f1, so the
-  detectors inside the receiver at ss_cold's amplitude are the first suspect. Not analysed
-  yet: the run ended too late in the session.
-- **rx250 decides a 0 as a 1 on the extracted core (open: decode_bit_250k).** Frame 0 held
-  -95.0 mV (a 0 sent), the 1 after it 69.1 mV (rx250, CI run of 602af05). Cause: the S2
-  step overcompensates at 250 kb/s (tau_ratio 0.874), the bias DR12 warned of. No attempt
-  yet.
+- **Bit 0 under 30 mV at ss_cold (open: held_difference).** After the start-up and S2
+  fixes above rx500 decodes at every corner, but bit 0 holds 26.0 mV at ss_cold against
+  43.1 mV for bit 1 (own run of bff9736). Attempts on this row: (1) the S2 slice at 5.3 %
+  on W=1 fingers: -48.9 mV (the late detector bias hid it); (2) nbc's start-up: 29.8 mV;
+  (3) the DAC's own reference with slices at 4.8 %: 25.1 mV, then at 5.2 %: 26.0 mV (AC
+  ratio 0.981, transient 0.985). Cause, as far as found: the f1 sample's TTO lead for a
+  tone at f1 is 125.9 ns at ss_cold against 163.9 at ff_hot (osc dtto_ns), where the bank's
+  step is largest (1.47 MHz) and the amplitude lowest (306 mV). Not tried: about 25 % more
+  detector current through nbc (5 copies into 4 diodes, about 6 uA more).
+- **rx250's start-up frame (decode_bit_250k).** Frame 0 (a 0, the first frame after en)
+  held -95.0 mV (CI run of 602af05), then -18.6 mV with nbc's start-up fixed (own run of
+  31a5b10): at 250 kb/s frame 0's f1 sample starts 375 ns after en, while the detectors'
+  clamp gate reaches 98 % of its level only 1.4 us after en at tt (start-up deck), so det1
+  discharges with about 87 % of I_clamp and its f1 sample's TTO is about 90 ns longer than
+  in later frames. Attempts: (1) nbc's start-up (-95.0 to -18.6 mV); (2) the S2 step and
+  the DAC's own reference (-8.1 mV, own run of bff9736). Not tried: a faster start of the
+  clamp gate inside the drawn srr_dets (its start-up device lifts vcl only to vsr - Vt).
