@@ -13,7 +13,7 @@ covers it. Runs named here:
 - *crossings run*: ``make crossings`` (signoff/crossings.toml; on bff9736, 2026-12-21);
 - *own runs of bff9736*: ``signoff sim`` of osc, bank, rx500 and rx250 on the final circuits
   with the drawn cells extracted (2026-12-21);
-- *CI run*: ``.ci/run`` on a clean clone of the final commit (README, Results).
+- *CI run*: ``.ci/run`` on a clean clone of 2d09bd1 (circuits of bff9736; README, Results).
 
 Severity: serious (a row or the decision at risk), moderate (a budget), minor.
 
@@ -30,11 +30,11 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
    * - DR1
      - one tail code for both samples; the coil loses 1.7 % less at f2
      - serious
-     - S2 step: 4 % slices of every DAC finger and of the base, steered by s2 from the Q2
-       start (srr_tail, srr_seq)
+     - S2 step: 5.2 % slices of every pair of DAC fingers and of the base, steered by s2
+       from the Q2 start (srr_tail, srr_seq)
      - osc tau_ratio (own row tau_balance); rx500 diff_mv for both bits
-     - tau_ratio 1.058 / 1.023 / 0.963 at tt / ss_cold / ff_hot (schematic runs), 0.940 /
-       0.954 / 0.942 on the extracted core (CI run); met
+     - tau_ratio 1.007 / 0.985 / 1.048 at tt / ss_cold / ff_hot on the extracted core (CI
+       run); met; diff_mv for bit 0 26.0 mV at ss_cold: pending (held_difference)
    * - DR2
      - tau under the on-tune tone is the forced response
      - serious
@@ -42,27 +42,26 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
        regenerates
      - tests/tto.test (driven-subcritical, driven-not-exponential); osc tau_ac_ns beside
        tau_ns
-     - tcltest passes; tau_err_pct within 6.2 % (schematic runs), within 4.31 % on the
-       extracted core (CI run); met
+     - tcltest passes; tau_err_pct within 4.65 % on the extracted core (CI run); met
    * - DR3
      - detector contrast with a small amplitude
      - serious
      - amplitude >= 250 mV; clamp I_clamp about 11.7 I_q with a dead zone (srr_det)
      - own row amplitude (osc amp_mv); det bench iq_ua, iclamp_ua
-     - amp_mv 401.2 / 312.3 / 418.9 on the extracted core (CI run); I_clamp / I_q 11.2 to
+     - amp_mv 402.6 / 306.3 / 416.3 on the extracted core (CI run); I_clamp / I_q 11.2 to
        12.2; met
    * - DR4
      - headroom at ss_cold
      - serious
      - NMOS pair AC-coupled; DAC headroom held by the vcmn replica
      - own row dac_headroom (osc dac_headroom_mv)
-     - 78.1 / 75.7 / 55.2 mV on the extracted core (CI run); met
+     - 156.0 / 143.1 / 133.9 mV on the extracted core (CI run; W=4 fingers); met
    * - DR5
      - the IA drives the quenched tank
      - serious
      - rf shunt in quench; quench switch alone holds the tank while the tail flows
      - quench_decay (osc decay_db, no tone and tone)
-     - 131.2 / 108.7, 127.7 / 96.5, 136.4 / 111.0 dB on the extracted core (CI run); met
+     - 151.0 / 108.8, 136.4 / 96.3, 143.4 / 111.0 dB on the extracted core (CI run); met
    * - DR6
      - a stored trim table goes stale
      - serious
@@ -76,7 +75,7 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - both detectors reset together in Q1, hold about 22N cycles
      - rx500 (pattern 01 after a 1)
-     - CI run; answered in the sequencer
+     - rx500 errors 0 at the three corners (CI run); answered in the sequencer
    * - DR8
      - a rate change mid-use
      - moderate
@@ -89,20 +88,21 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - budget re-derived; the drawn bank's wiring taken into its fixed part
      - bank_low, bank_high, bank_step on the extracted bank
-     - tt 864.3 / 972.4 / 0.944 MHz (tt integration run); CI run for the corners
+     - fmin / fmax / step 844.5 / 944.7 / 1.08, 823.6 / 945.5 / 1.47, 869.1 / 951.4 /
+       0.75 MHz at tt / ss_cold / ff_hot (CI run); met
    * - DR10
      - simulation time
      - moderate
      - rx from the settled off state; KLU; the bank's extraction reduced for simulation
        (layout/reduce_ext.tcl); m copies where mismatch is not simulated
      - run times in the README
-     - CI run; rx500_time pending
+     - rx500 1459 to 1606 s a corner (CI run); pending (rx500_time)
    * - DR11
      - comparator input pair at ss_cold
      - moderate
      - pfet_01v8_lvt preamp, unchanged
      - comparator_offset (50 samples)
-     - CI run
+     - -6.28 / +5.35 mV at tt (CI run); met
    * - DR12
      - rx250 decoded the symbol the bias favours
      - serious
@@ -113,15 +113,16 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
    * - DR13
      - tail current at 250 kb/s
      - minor
-     - none needed: one S2 fraction serves both rates
+     - one S2 fraction serves both rates; six base fingers off at 250 kb/s (x2), where the
+       tail needed is about six codes lower
      - power_250k
-     - CI run
+     - 0.607 mW at tt (CI run); met
    * - DR14
      - detector-to-detector offset
      - serious
      - one shared replica; clamp without a mirror; matched devices interleaved in the layout
      - own row det_offset (50 samples, tt and ff_hot)
-     - -3.94 / +3.77 mV tt, -4.04 / +4.36 mV ff_hot (schematic runs); met
+     - -3.94 / +3.77 mV tt, -4.04 / +4.36 mV ff_hot (CI run, det bench); met
    * - R1
      - the tail DAC kicks the shared reference at every frame edge
      - serious
@@ -144,7 +145,7 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - I_clamp x 800 ns / C_h 0.26 to 0.32 V
      - own row hold_floor (rx500 hold_margin_mv)
-     - det bench hold_margin_mv 469 / 531 / 398; CI run for the receiver
+     - rx500 hold_margin_mv >= 499.4 / 548.4 / 465.2 mV at tt / ss_cold / ff_hot (CI run); met
    * - R4
      - the tail DAC in triode
      - serious
@@ -215,7 +216,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - moderate
      - m copies; the bank's reduced extraction; tau from the second frame
      - run times in the README
-     - CI run
+     - CI run of 2d09bd1: shrsr9 sign-off 2850 s, whole CI 3112 s, 240 CPU-minutes; rx500
+       1459 to 1606 s a corner: over budget, pending (rx500_time)
    * - case 1
      - start-up from en unchecked
      - serious

@@ -44,27 +44,30 @@ benches run on their extractions.
 
 Runs behind the figures: *own runs of bff9736* (`signoff sim signoff/shrsr9.toml BENCH
 --corner C`, or signoff/crossings.toml, on the drawn and extracted srr_osc, srr_bank and
-srr_dets, 2026-12-21), the *CI run* (`.ci/run` on a clean clone of the final commit; see
-the end of this section), and each drawn cell's own `signoff run`. doc/design_review.rst
+srr_dets, 2026-12-21), the *CI run* (`.ci/run` on a clean clone of 2d09bd1, whose circuits
+are those of bff9736, 2026-12-21: SIGNOFF PASS for srr_osc, srr_bank and srr_det, SIGNOFF
+OPEN for shrsr9 with every failing row pending, tcltest 34 of 34; every figure it shares
+with the own runs is the same), and each drawn cell's own `signoff run`. doc/design_review.rst
 names the run of every figure; signoff/pending lists what is not met.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | CI run | 102.7 / 101.1 | 101.2 / 106.1 | own runs of bff9736 |
-| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | CI run | 2.95 / 3.40 | 3.50 / 4.37 | own runs of bff9736 |
-| tau_ratio f2 / f1, transient (tau_balance) | 0.9 to 1.1 | CI run | 0.985 | 1.048 | own runs of bff9736 |
+| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 101.4 / 102.0 | 102.7 / 101.1 | 101.2 / 106.1 | own runs of bff9736; tt: CI run |
+| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | 3.53 / 4.65 | 2.95 / 3.40 | 3.50 / 4.37 | own runs of bff9736; tt: CI run |
+| tau_ratio f2 / f1, transient (tau_balance) | 0.9 to 1.1 | 1.007 | 0.985 | 1.048 | own runs of bff9736; tt: CI run |
 | trim's AC ratio at 500 kb/s | | 0.996 | 0.981 | 1.039 | bank, own runs of bff9736 |
 | tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.991 | | | rx250's trim, own run of bff9736 |
 | tail code (of 63), 500 kb/s | >= 6 spare | 28 | 37 | 25 | own runs of bff9736 |
-| tto_ns f1 / f2 sample, tone at f1 (dtto) | | CI run | 220.2 / 346.1 (125.9) | 237.3 / 401.2 (163.9) | own runs of bff9736 |
-| amp_mv (amplitude) | >= 250 mV | CI run | 306.3 | 416.3 | own runs of bff9736 |
-| decay_db no tone / tone (quench_decay) | >= 80 dB | CI run | 136.4 / 96.3 | 143.4 / 111.0 | own runs of bff9736 |
-| kick_mv drains / nb (R1: 5 / 0.5 mV) | | CI run | 22.0 / 0.78 | 74.7 / 0.94 | own runs of bff9736 (pending bias_kick) |
-| front_ua (front with ibias, no logic) | | CI run | 243.5 | 464.4 | own runs of bff9736 |
-| dac_headroom_mv | >= 50 mV | CI run | 143.1 | 133.9 | own runs of bff9736 |
+| tto_ns f1 / f2 sample, tone at f1 (dtto) | | 239.4 / 373.3 (133.9) | 220.2 / 346.1 (125.9) | 237.3 / 401.2 (163.9) | own runs of bff9736; tt: CI run |
+| amp_mv (amplitude) | >= 250 mV | 402.6 | 306.3 | 416.3 | own runs of bff9736; tt: CI run |
+| decay_db no tone / tone (quench_decay) | >= 80 dB | 151.0 / 108.8 | 136.4 / 96.3 | 143.4 / 111.0 | own runs of bff9736; tt: CI run |
+| kick_mv drains / nb (R1: 5 / 0.5 mV) | | 55.7 / 1.97 | 22.0 / 0.78 | 74.7 / 0.94 | own runs of bff9736; tt: CI run (pending bias_kick) |
+| front_ua (front with ibias, no logic) | | 344.1 | 243.5 | 464.4 | own runs of bff9736; tt: CI run |
+| dac_headroom_mv | >= 50 mV | 156.0 | 143.1 | 133.9 | own runs of bff9736; tt: CI run |
 | bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 844.5 / 944.7 / 1.08 | 823.6 / 945.5 / 1.47 | 869.1 / 951.4 / 0.75 | own runs of bff9736 |
-| det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | schematic runs |
-| det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | schematic runs |
+| det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | CI run (schematic detectors, det bench) |
+| comparator offset_mv, mean -/+ 3 sigma, 50 samples | +-10 mV | -6.28 / +5.35 | | | CI run (schematic) |
+| det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | CI run (det bench) |
 | rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | own runs of bff9736 |
 | rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 37.4 / 43.1 | 26.0 / 43.1 (pending) | 36.0 / 63.6 | own runs of bff9736 |
 | rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 45.7 / 61.1 | 0, 26.3 / 52.6 | 0, 29.4 / 73.4 | own runs of bff9736 |
@@ -89,10 +92,11 @@ changes): errors 0 in every sample; held differences 24.6 to 57.8 mV (sample 2: 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
 
-Run times: rx500 2418 to 2630 s a corner in the own runs of bff9736 (ten runs at once on
-eight cores; pending rx500_time); osc about 40 minutes a corner on the extracted core; bank
-about 1 minute a corner on the reduced extraction; det 38 to 46 s nominal and 15.5 s a
-mismatch sample; srr_bank.toml's bank_q 5 to 7 minutes a corner on the RC extraction.
+Run times in the CI run (eight cores): the whole .ci/run 3112 s (240 CPU-minutes), of which
+the shrsr9 sign-off 2850 s; rx500 1558 / 1606 / 1568 s at tt / ss_cold / ff_hot and 1459 s
+at tt, -40 C, 1.98 V; rx250 2139 s; osc about 21 minutes a corner; bank about 1 minute a
+corner on the reduced extraction. Over the plan's 20 minutes a corner for rx500 and 45
+minutes and 150 CPU-minutes for the whole run: pending rx500_time.
 
 ## Pins (subcircuit `shrsr9`)
 
