@@ -129,9 +129,9 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - tail flows through the quench; the DAC has its own reference nb (a PTAT core, no
        switching block on it), the others take nbc; S2 steered to a dummy held at the tail
      - osc kick_mv, tau_err_pct (own row tau_agreement)
-     - tau_err_pct <= 4.4 % (own runs of bff9736), met; kick_mv 22.0 / 74.7 mV drains and
-       0.78 / 0.94 mV nb at ss_cold / ff_hot against 5 and 0.5 mV: pending (bias_kick), the
-       bank's switching moves the tank common mode at the Q2 and C starts
+     - tau_err_pct <= 4.65 % (CI run), met; kick_mv 55.7 / 22.0 / 74.7 mV drains and 1.97 /
+       0.78 / 0.94 mV nb at tt / ss_cold / ff_hot (CI run) against 5 and 0.5 mV: pending
+       (bias_kick), the bank's switching moves the tank common mode at the Q2 and C starts
    * - R2
      - the held difference is a small difference of two large discharges
      - serious

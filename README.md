@@ -79,6 +79,11 @@ names the run of every figure; signoff/pending lists what is not met.
 
 rx250 at tt (own run of bff9736): trim tau_ratio 0.991 (tau_balance_250k), tail code 28, the 1 decoded with 25.2 mV, power 0.607 mW; frame 0's 0, the first frame after en, held -8.1 mV, the wrong sign, so decode_bit_250k stays pending.
 
+A trial not landed (branch detgain, 4d2c526: nbc from five copies into four diodes, 25 % more
+detector current) meets the two spec rows still pending, in own runs of that branch: rx500
+errors 0 with 46.2 / 53.4, 32.3 / 52.8 and 43.9 / 79.6 mV at tt / ss_cold / ff_hot, and rx250
+errors 0 (frame 0's 0 held +68.4 mV); power 0.655 mW at tt. It waits for a CI run.
+
 Tail trims over the specified range (bank, own runs of bff9736): codes 18 / 30 / 8 at tt /
 ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C, 1.62 V, 14 at ss with
 res and cap low, 50 at ff with res and cap high; at 250 kb/s 28 at tt, 10 and 49 at the two

@@ -302,13 +302,19 @@ named here are in the datasheet's run table or in the README's results.
   (3) the DAC's own reference with slices at 4.8 %: 25.1 mV, then at 5.2 %: 26.0 mV (AC
   ratio 0.981, transient 0.985). Cause, as far as found: the f1 sample's TTO lead for a
   tone at f1 is 125.9 ns at ss_cold against 163.9 at ff_hot (osc dtto_ns), where the bank's
-  step is largest (1.47 MHz) and the amplitude lowest (306 mV). Not tried: about 25 % more
-  detector current through nbc (5 copies into 4 diodes, about 6 uA more).
+  step is largest (1.47 MHz) and the amplitude lowest (306 mV). (4) 25 % more detector,
+  comparator and vrst current through nbc (five W=2 L=1 copies into four W=1 L=2 diodes,
+  6.3 uA more): rx500 errors 0 and 46.2 / 53.4, 32.3 / 52.8, 43.9 / 79.6 mV at tt / ss_cold
+  / ff_hot, hold_margin_mv >= 406.6, power 0.655 mW at tt; at -40 C, 1.98 V 55.3 / 76.3 mV
+  (own runs of the trial branch detgain, 4d2c526). Not landed: the session ended before a
+  CI run of it could finish; it lands with the next CI run.
 - **rx250's start-up frame (decode_bit_250k).** Frame 0 (a 0, the first frame after en)
   held -95.0 mV (CI run of 602af05), then -18.6 mV with nbc's start-up fixed (own run of
   31a5b10): at 250 kb/s frame 0's f1 sample starts 375 ns after en, while the detectors'
   clamp gate reaches 98 % of its level only 1.4 us after en at tt (start-up deck), so det1
   discharges with about 87 % of I_clamp and its f1 sample's TTO is about 90 ns longer than
   in later frames. Attempts: (1) nbc's start-up (-95.0 to -18.6 mV); (2) the S2 step and
-  the DAC's own reference (-8.1 mV, own run of bff9736). Not tried: a faster start of the
-  clamp gate inside the drawn srr_dets (its start-up device lifts vcl only to vsr - Vt).
+  the DAC's own reference (-8.1 mV, own run of bff9736); (3) 25 % more current through nbc,
+  which also charges the clamp gate 25 % faster: frame 0 held +68.4 mV and the 1 after it
+  27.8 mV, errors 0 (rx250 at tt, own run of the trial branch detgain, 4d2c526; not landed,
+  see the entry above).
