@@ -40,8 +40,8 @@ XMkpoff vx en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 * START-UP
 * st falls on a sink from ni until two core copies lift it; while it is low, the core's
 * NMOS gates are pulled up and its PMOS gates (12 copies, about 1 pF, which the core's own
-* 0.4 uA took 1 us to move) down. The tail is within 0.05 % (tt) to 1.1 % (ss, -40 C,
-* 1.98 V) of its level 2.2 us after en rises.
+* 0.4 uA took 1 us to move) down. The tail overshoots (about 2.9 times at 0.2 us) and is
+* within 0.6 % of its level 1.4 us after en rises at tt (start-up deck).
 XMst vx stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; start: PMOS gates down
 XMsv vn st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; start: NMOS gates up
 XMsi_p stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; inverter

@@ -6,7 +6,8 @@
 * Switch drops are at code 63 (own deck on the bank bench's netlist).
 * Every two fingers carry an S2 slice (5.2 % of theirs; bit 0 half of one) that s2 steers to a dummy at the
 * tail's voltage: the S2 step is 5.2 % of the selected tail at every code, which balances
-* tau(f2) against tau(f1) within 6 % at both rates on the extracted core (the coil loses
+* tau(f2) against tau(f1) within 5 % at tt, ss_cold and ff_hot at 500 kb/s and at tt at
+* 250 kb/s on the extracted core, 1.07 at ff, -40 C, 1.98 V (the coil loses
 * 1.75 % less at f2, and the bank's switches less at the f2 code). Nothing opens while en is high. Fingers are m copies of one unit (exact ratios; the DAC's mismatch is
 * not simulated). Junctions: as = ad = 0.29 W, ps = pd = 2 (W + 0.29).
 
