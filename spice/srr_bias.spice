@@ -60,10 +60,8 @@ XMpoff pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.
 * rule (W=4 L=2 at 10 uA) holds on nbc. nbc slews from 0 at start-up: 4.2 uA into 1.6 pF
 * reaches it in 0.3 us (2.1 uA into 3.3 pF took 2 us at ss_cold, and the first valid bit
 * was lost).
-XMp_c nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy, 2.1 uA
-XMp_c2 nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; copy, 2.1 uA
-XMc nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to XMn1
-XMc2 nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to XMn1
+XMp_c nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 copies
+XMc nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 4 diodes: nbc at 12.5 uA of the rule
 XCc nbc VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF: kicks of detectors and comparator
 XMcoff nbc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: copies off
 
