@@ -34,7 +34,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
        from the Q2 start (srr_tail, srr_seq)
      - osc tau_ratio (own row tau_balance); rx500 diff_mv for both bits
      - tau_ratio 1.007 / 0.985 / 1.048 at tt / ss_cold / ff_hot on the extracted core (CI
-       run); met; diff_mv for bit 0 26.0 mV at ss_cold: pending (held_difference)
+       run); met; diff_mv for bit 0 at ss_cold 26.0 mV, then 32.3 mV with 25 % more detector
+       current (own run of 4d2c526): met
    * - DR2
      - tau under the on-tune tone is the forced response
      - serious
@@ -108,8 +109,9 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - serious
      - rx250 sends a 0 then a 1; a wrong held sign is an error in either frame
      - decode_bit_250k
-     - rx250 at tt: the 1 decoded (25.2 mV), frame 0's 0 held -8.1 mV, the wrong sign
-       (own run of bff9736; start-up of the detectors' clamp gate): pending
+     - rx250 at tt: frame 0's 0 held -8.1 mV, the wrong sign (own run of bff9736; start-up
+       of the detectors' clamp gate); with 25 % more detector current +68.4 mV and the 1
+       27.8 mV, errors 0 (own run of 4d2c526): met
    * - DR13
      - tail current at 250 kb/s
      - minor
@@ -208,7 +210,7 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - IA at 62 uA; code registers on a gated clock (logic 7.7 uA, was 11); tank metal
        0.08 ohm (osc) and 0.10 ohm (bank) calculated
      - rx500 power_mw; bank with rmetal 0.5 and 1 ohm
-     - 0.639 mW at tt with the logic (own run of bff9736): pending (power); with 0.5 ohm
+     - 0.655 mW at tt with the logic (own run of 4d2c526): pending (power); with 0.5 ohm
        no tail code at tt and ss_cold, code 62 at ff_hot (make crossings' metal run):
        pending (tail_range)
    * - P5

@@ -2,8 +2,8 @@
 .subckt srr_bias VDD VSS ibias en nb nbc vrst vbia vcmn
 * nb, the DAC's own reference, feeds only the tail DAC; ni, the ibias diode's gate, feeds
 * the static PMOS reference leg; every block that switches (detectors, comparator, vrst)
-* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 30.6 uA at
-* tt, 25.8 at ss_cold, 35.1 at ff_hot; 10.0 with en low. Junctions: as = ad = 0.29 W,
+* takes the copy nbc, so no edge of theirs reaches the DAC. Supply with ibias: 37.4 uA at
+* tt, 31.3 at ss_cold, 43.0 at ff_hot; 10.0 with en low. Junctions: as = ad = 0.29 W,
 * ps = pd = 2 (W + 0.29); nf = 1.
 
 * ENABLE
@@ -56,10 +56,10 @@ XMpr pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.
 XMpoff pb en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; en = 0: PMOS copies off
 
 * COPY OF THE REFERENCE (nbc)
-* Two W=1 L=2 devices at 2.1 uA each, as XMn1, diode-connected: nbc = nb, so the mirror
-* rule (W=4 L=2 at 10 uA) holds on nbc. nbc slews from 0 at start-up: 4.2 uA into 1.6 pF
-* reaches it in 0.3 us (2.1 uA into 3.3 pF took 2 us at ss_cold, and the first valid bit
-* was lost).
+* Five copies into four W=1 L=2 diodes: each nbc mirror runs 25 % above the rule (W=4 L=2
+* at 12.5 uA), which lifts bit 0 at ss_cold from 26 to 32 mV and charges the detectors'
+* clamp gate in rx250's first frame. nbc slews from 0 at start-up: 10.5 uA into 1.6 pF
+* (2.1 uA into 3.3 pF took 2 us at ss_cold, and the first valid bit was lost).
 XMp_c nbc pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 copies
 XMc nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; 4 diodes: nbc at 12.5 uA of the rule
 XCc nbc VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; about 1.6 pF: kicks of detectors and comparator

@@ -69,20 +69,20 @@ names the run of every figure; signoff/pending lists what is not met.
 | comparator offset_mv, mean -/+ 3 sigma, 50 samples | +-10 mV | -6.28 / +5.35 | | | CI run (schematic) |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | CI run (det bench) |
 | rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | own runs of bff9736 |
-| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 37.4 / 43.1 | 26.0 / 43.1 (pending) | 36.0 / 63.6 | own runs of bff9736 |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 46.2 / 53.4 | 32.3 / 52.8 | 43.9 / 79.6 | own runs of 4d2c526 |
 | rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 45.7 / 61.1 | 0, 26.3 / 52.6 | 0, 29.4 / 73.4 | own runs of bff9736 |
 | rx500 hold_margin_mv (hold_floor) | >= 250 mV | 499.4 | 548.4 | 465.2 | own runs of bff9736 |
 | rx500 settle_pct (start-up, first valid frame) | | -0.146 | -0.146 | -0.091 | own runs of bff9736 |
-| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.639, 1.278 | 0.409, 0.819 | 0.945, 1.889 | own runs of bff9736 |
+| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.655, 1.31 | 0.409, 0.819 | 0.945, 1.889 | tt: own run of 4d2c526; others bff9736 |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
-rx250 at tt (own run of bff9736): trim tau_ratio 0.991 (tau_balance_250k), tail code 28, the 1 decoded with 25.2 mV, power 0.607 mW; frame 0's 0, the first frame after en, held -8.1 mV, the wrong sign, so decode_bit_250k stays pending.
+rx250 at tt: trim tau_ratio 0.991 (tau_balance_250k, own run of bff9736), tail code 28;
+frame 0's 0 held +68.4 mV and the 1 27.8 mV, errors 0 (own run of 4d2c526).
 
-A trial not landed (branch detgain, 4d2c526: nbc from five copies into four diodes, 25 % more
-detector current) meets the two spec rows still pending, in own runs of that branch: rx500
-errors 0 with 46.2 / 53.4, 32.3 / 52.8 and 43.9 / 79.6 mV at tt / ss_cold / ff_hot, and rx250
-errors 0 (frame 0's 0 held +68.4 mV); power 0.655 mW at tt. It waits for a CI run.
+4d2c526 runs each nbc mirror (detectors, comparator, vrst) 25 % above the rule; the rows it
+moves are from own runs of that commit: rx500 diff_mv above, hold_margin_mv >= 406.6,
+0.655 mW at tt, 55.3 / 76.3 mV at tt, -40 C, 1.98 V. The other rows are from bff9736.
 
 Tail trims over the specified range (bank, own runs of bff9736): codes 18 / 30 / 8 at tt /
 ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C, 1.62 V, 14 at ss with

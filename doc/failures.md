@@ -295,7 +295,7 @@ named here are in the datasheet's run table or in the README's results.
   en at ss_cold (own start-up deck of srr_bias and srr_dets), and the detectors' clamp gate
   followed 0.7 us later, into frame 1. Fix: two copies (4.2 uA) into 1.6 pF; nbc settles in
   0.3 us and the detectors' bias within 1.6 us at ss_cold (start-up deck).
-- **Bit 0 under 30 mV at ss_cold (open: held_difference).** After the start-up and S2
+- **Bit 0 under 30 mV at ss_cold (held_difference).** After the start-up and S2
   fixes above rx500 decodes at every corner, but bit 0 holds 26.0 mV at ss_cold against
   43.1 mV for bit 1 (own run of bff9736). Attempts on this row: (1) the S2 slice at 5.3 %
   on W=1 fingers: -48.9 mV (the late detector bias hid it); (2) nbc's start-up: 29.8 mV;
@@ -306,8 +306,8 @@ named here are in the datasheet's run table or in the README's results.
   comparator and vrst current through nbc (five W=2 L=1 copies into four W=1 L=2 diodes,
   6.3 uA more): rx500 errors 0 and 46.2 / 53.4, 32.3 / 52.8, 43.9 / 79.6 mV at tt / ss_cold
   / ff_hot, hold_margin_mv >= 406.6, power 0.655 mW at tt; at -40 C, 1.98 V 55.3 / 76.3 mV
-  (own runs of the trial branch detgain, 4d2c526). Not landed: the session ended before a
-  CI run of it could finish; it lands with the next CI run.
+  (own runs of 4d2c526). Fix: (4), landed; srr_bias then draws 37.4 uA at tt with ibias
+  (6.8 uA more, own op deck).
 - **rx250's start-up frame (decode_bit_250k).** Frame 0 (a 0, the first frame after en)
   held -95.0 mV (CI run of 602af05), then -18.6 mV with nbc's start-up fixed (own run of
   31a5b10): at 250 kb/s frame 0's f1 sample starts 375 ns after en, while the detectors'
@@ -316,5 +316,5 @@ named here are in the datasheet's run table or in the README's results.
   in later frames. Attempts: (1) nbc's start-up (-95.0 to -18.6 mV); (2) the S2 step and
   the DAC's own reference (-8.1 mV, own run of bff9736); (3) 25 % more current through nbc,
   which also charges the clamp gate 25 % faster: frame 0 held +68.4 mV and the 1 after it
-  27.8 mV, errors 0 (rx250 at tt, own run of the trial branch detgain, 4d2c526; not landed,
-  see the entry above).
+  27.8 mV, errors 0 (rx250 at tt, own run of 4d2c526). Fix: (3), landed with the entry
+  above.
