@@ -8,6 +8,8 @@
 #   make seq-gl      the SV bench on the synthesised netlist (zero-delay cell models)
 #   make seq-smoke   benches/seq_cosim_smoke.sp on the d_cosim view (2.5 frames, 500 kb/s)
 #   make seq-power   benches/seq_power.sp on the synthesised netlist (SEQ_RATE=0 or 1)
+#   make seq         benches/seq.tcl: srr_seq around the model (build/seq); failures = N
+#   make flow        flow/flow.tcl: the stock OpenROAD flow and its slacks (build/flow)
 
 PDK_ROOT  ?= /opt/pdk
 LOGIC_DIR := build/logic
@@ -16,7 +18,7 @@ HD_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 HD_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SEQ_RATE  ?= 0
 
-.PHONY: seq-tb cosim synth seq-gl seq-smoke seq-power
+.PHONY: seq-tb cosim synth seq-gl seq-smoke seq-power seq flow
 
 $(LOGIC_DIR):
 	mkdir -p $@
@@ -59,3 +61,9 @@ seq-power: synth
 	ngspice -b $(LOGIC_DIR)/seq_power_r$(SEQ_RATE).sp > $(LOGIC_DIR)/seq_power_r$(SEQ_RATE).log 2>&1
 	grep -E '^(logic_ua|frame_ns|valid_|data_v|clk_to_|seq_power_errors)[a-z_0-9]* = ' $(LOGIC_DIR)/seq_power_r$(SEQ_RATE).log
 	grep -q '^seq_power_errors = 0$$' $(LOGIC_DIR)/seq_power_r$(SEQ_RATE).log
+
+seq:
+	tclsh benches/seq.tcl build/seq
+
+flow:
+	tclsh flow/flow.tcl build/flow

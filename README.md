@@ -103,6 +103,16 @@ at tt, -40 C, 1.98 V; rx250 2139 s; osc about 21 minutes a corner; bank about 1 
 corner on the reduced extraction. Over the plan's 20 minutes a corner for rx500 and 45
 minutes and 150 CPU-minutes for the whole run: pending rx500_time.
 
+Sequencer (own runs on branch seq, 2026-12-21, `signoff sim signoff/shrsr9.toml seq|flow`):
+the seq bench, srr_seq around the real-number model in Icarus (227 frames, 181 random bits
+decided at 500 and 250 kb/s, en and rate toggled at 40 random points, every output checked
+each cycle, no unknown output once en has been low), failures 0 of 168,524 checks; with the
+planted fault valid_early 5,748. The kit's stock OpenROAD flow (sky130hd, 2 threads,
+2.3 min) routes srr_seq with 0 DRC violations; OpenSTA on the routed database with a 5 %
+derate: setup slack 8.439 / 9.341 ns and hold slack 0.642 / 0.163 ns at ss_100C_1v60 /
+ff_n40C_1v95 (the worst setup path is en's 10 ns bound to the resets). The flow's own `make
+lvs` fails as installed (KLayout: pin count mismatch in the concatenated CDL) and is not run.
+
 ## Pins (subcircuit `shrsr9`)
 
 | pin | dir | meaning |
@@ -142,20 +152,22 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make mismatch    # outside CI: rx500 at tt with 5 fixed mismatch seeds
 
 Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-tb`,
-`make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/).
+`make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/), `make seq` (the seq
+bench into build/seq) and `make flow` (the stock OpenROAD flow of srr_seq into build/flow).
 
 ## Tools the project needs
 
 - `signoff`, the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF
   OPEN means every failing item is on signoff/pending.
 - ngspice 45 (with XSPICE d_cosim), Icarus Verilog, Yosys (read_slang built in), Magic,
-  Netgen, KLayout, tclsh 8.6 with tcllib, GNU make; the sky130A kit under $PDK_ROOT.
+  Netgen, KLayout, tclsh 8.6 with tcllib, GNU make; the sky130A kit under $PDK_ROOT;
+  OpenROAD and its flow scripts (ORFS) under $FLOW_HOME for `make flow`.
 - `.ci/run` installs the Debian packages (make, tcl, tcllib, git) and checks the rest.
 
 ## Layout of the repository
 
 spice/ (one block a file; srr_front, srr_dets and shrsr9 are levels), rtl/ (srr_seq and its
-views), benches/ (decks, the Tcl drivers, the board include, the trim script trim.ctl),
+views), flow/ (srr_seq's stock OpenROAD flow: config, SDC, flow.tcl), benches/ (decks, the Tcl drivers, the board include, the trim script trim.ctl),
 meas/ (tto.tcl), layout/ (Magic Tcl of each drawn cell; reduce_ext.tcl and the bank's
 back-annotation), signoff/ (configurations, the locked limits, pending), doc/ (the design
 review table design_review.rst, failures.md, the cell notes and pictures), tests/ (tcltest;
