@@ -5,7 +5,7 @@ BENCH  ?= osc
 CORNER ?= tt
 TCLSH  ?= tclsh
 
-.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch
+.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch sweep plots
 
 all: logic
 
@@ -35,6 +35,23 @@ crossings: logic layout extract
 # outside CI: rx500 at tt with 5 fixed mismatch seeds
 mismatch: logic layout extract
 	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
+
+# outside CI: rx500 at tt over the available input power (one signoff sim a point, make -j sets
+# how many at once); meas/sweep.tcl tabulates errors and held differences, failures too, into
+# build/sweep/table.md (doc/sweep.md records one)
+SWEEP_DBM ?= -80 -70 -60 -50 -40 -30 -20
+sweep: logic layout extract
+	rm -rf build/sweep
+	$(MAKE) $(SWEEP_DBM:%=build/sweep/p%.rc)
+	$(TCLSH) meas/sweep.tcl build/sweep $(SWEEP_DBM)
+
+# the bench's exit code is a result: a failed point stays in the table. temp and vdd are set, or
+# signoff would add the cold rows' -40 C, 1.98 V to each point.
+build/sweep/p%.rc:
+	mkdir -p build/sweep
+	signoff sim $(CONFIG) rx500 --corner tt --at temp=27 --at vdd=1.8 --at pin_dbm=$* -j 1 \
+	  --out build/sweep/p$* \
+	  > build/sweep/p$*.log 2>&1; echo $$? > $@
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
 cases:

@@ -40,8 +40,21 @@ set nframes [llength $bits]
 set tstop [expr {$t0 + $nframes * $tframe + 2 * $tclk}]
 set f1 911e6
 set f2 919e6
-set amp 632.5e-6        ;# V, open-circuit peak of a 50 ohm source with -60 dBm available
+# available input power: -60 dBm unless signoff sets the parameter pin_dbm (make sweep); the
+# 50 ohm source's open-circuit peak 2 sqrt(100 P), four figures (-60 dBm: 632.5e-6 V)
+set pin_dbm -60
+if {[info exists ::env(SIGNOFF_PIN_DBM)]} { set pin_dbm $::env(SIGNOFF_PIN_DBM) }
+if {![string is double -strict $pin_dbm]} {
+    puts stderr "rx: pin_dbm '$pin_dbm' is not a number"
+    exit 1
+}
+proc eng {v} {
+    set e [expr {3 * int(floor(log10($v) / 3.0))}]
+    return "[format %.4g [expr {$v / pow(10, $e)}]]e$e"
+}
+set amp [eng [expr {2 * sqrt(100 * pow(10, $pin_dbm / 10.0 - 3))}]]
 set started [clock milliseconds]
+puts "rx: tone of $pin_dbm dBm available, $amp V open-circuit peak"
 
 source [file join [file dirname [info script]] ngspice_log.tcl]
 
@@ -196,12 +209,14 @@ Btone tone 0 V = $amp * ([join $gates " + "])
 .options klu
 .control
 set num_threads=1
-save v(valid) v(data) v(xdut.h1) v(xdut.h2) v(xdut.cmp_out) i(vdd)
+save v(valid) v(data) v(xdut.h1) v(xdut.h2) v(xdut.cmp_out) i(vdd) v(tank_p) v(tank_n)
 cd $root
 tran 1n $tstop 0 $maxstep
 meas tran iavg avg i(vdd) from=[expr {$t0 + $tframe}] to=[expr {$t0 + $nframes * $tframe}]
 echo \"rx_iavg_a = \$&iavg\"
 [settle_meas]
+let vtank = v(tank_p) - v(tank_n)
+wrdata [file join $dir rx_tank.dat] vtank
 linearize v(valid) v(data) v(xdut.h1) v(xdut.h2) v(xdut.cmp_out)
 wrdata [file join $dir rx_slow.dat] v(valid) v(data) v(xdut.h1) v(xdut.h2)
 .endc
@@ -239,6 +254,42 @@ while {[gets $f line] >= 0} {
 }
 close $f
 if {[llength $rows] < 100 || [lindex $rows end 0] < $tstop - 5e-9} { fail "rx_slow.dat is short" }
+
+# the tank's envelope for the datasheet (make plots): differential peak in each 2 ns, with the
+# slow signals at the window's end; rx_env.dat columns t_ns tank_mv h1 h2 valid data (V). The
+# full-step record is deleted.
+set f [open [file join $dir rx_tank.dat]]
+set pk_list {}
+set w 2e-9
+set wend $w
+set pk 0.0
+while {[gets $f line] >= 0} {
+    if {[scan $line "%g %g" t v] != 2} {
+        if {[string trim $line] eq ""} continue
+        close $f
+        fail "rx_tank.dat: unparsed line '$line'"
+    }
+    while {$t >= $wend} {
+        lappend pk_list [list $wend $pk]
+        set wend [expr {$wend + $w}]
+        set pk 0.0
+    }
+    if {abs($v) > $pk} { set pk [expr {abs($v)}] }
+}
+close $f
+if {[llength $pk_list] < 0.9 * $tstop / $w} { fail "rx_tank.dat is short" }
+set f [open [file join $dir rx_env.dat] w]
+puts $f "# rx$rate_kbps at $::env(SIGNOFF_CORNER), $pin_dbm dBm: t_ns tank_mv h1_v h2_v valid_v data_v"
+set i 0
+set n [llength $rows]
+foreach e $pk_list {
+    lassign $e te pk
+    while {$i < $n - 1 && [lindex $rows $i 0] < $te} { incr i }
+    lassign [lindex $rows $i] -> va da h1 h2
+    puts $f [format "%.1f %.2f %.4f %.4f %.3f %.3f" [expr {$te * 1e9}] [expr {$pk * 1e3}] $h1 $h2 $va $da]
+}
+close $f
+file delete [file join $dir rx_tank.dat]
 
 proc at {rows t col} {
     foreach r $rows { if {[lindex $r 0] >= $t} { return [lindex $r $col] } }
