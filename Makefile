@@ -5,7 +5,7 @@ BENCH  ?= osc
 CORNER ?= tt
 TCLSH  ?= tclsh
 
-.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch sweep plots
+.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch sweep plot-runs plots
 
 all: logic
 
@@ -42,6 +42,8 @@ mismatch: logic layout extract
 SWEEP_DBM ?= -80 -70 -60 -50 -40 -30 -20
 sweep: logic layout extract
 	rm -rf build/sweep
+	mkdir -p build/sweep
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/sweep/run.txt
 	$(MAKE) $(SWEEP_DBM:%=build/sweep/p%.rc)
 	$(TCLSH) meas/sweep.tcl build/sweep $(SWEEP_DBM)
 
@@ -52,6 +54,20 @@ build/sweep/p%.rc:
 	signoff sim $(CONFIG) rx500 --corner tt --at temp=27 --at vdd=1.8 --at pin_dbm=$* -j 1 \
 	  --out build/sweep/p$* \
 	  > build/sweep/p$*.log 2>&1; echo $$? > $@
+
+# outside CI: the runs behind the curves of make plots that no sweep makes: the bank bench and
+# the tau bench (signoff/plots.toml) at tt
+plot-runs: logic layout extract
+	signoff sim $(CONFIG) bank --corner tt --out build/runs/bank_tt
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/runs/bank_tt/run.txt
+	signoff sim signoff/plots.toml tau --corner tt --out build/runs/tau_tt
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/runs/tau_tt/run.txt
+
+# the datasheet's curves (plots/*.gp, gnuplot-nox) into doc/, from the runs of make sweep, make
+# plot-runs and the model's BER curve (build/model/ber.dat); PLOTS picks some of them
+PLOTS ?= envelope tau bank sweep ber
+plots: layout-png
+	$(TCLSH) plots/plots.tcl $(PLOTS)
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
 cases:
