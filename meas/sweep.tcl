@@ -71,7 +71,7 @@ foreach p $points {
     set e [dict get $d errors]
     set m [tcl::mathfunc::min {*}[dict get $d margin]]
     set res [expr {$e == 0 ? "decoded" : "$e errors"}]
-    puts $md [format "| %s | %s | %.1f / %.1f | %.1f | %.3f | %s |" $p $e $d0 $d1 $m [dict get $d power] $res]
+    puts $md [format "| %s | %s | %.2f / %.2f | %.1f | %.4f | %s |" $p $e $d0 $d1 $m [dict get $d power] $res]
     puts $dat "$p $e $d0 $d1"
 }
 close $md

@@ -8,17 +8,18 @@ set rmargin 3
 set grid
 set xrange [0:6.3]
 set format x ""
-set ylabel "tank peak (mV)"
+set ylabel "differential peak in 2 ns (mV)"
+unset key
 set logscale y
 set format y "%g"
-set key top right opaque
-plot dat using ($1/1e3):2 with lines lw 1 lc rgb "#1f5fa0" title "differential peak, 2 ns windows"
+plot dat using ($1/1e3):2 with lines lw 1 lc rgb "#1f5fa0" notitle
 unset logscale y
 set format x "%g"
 set xlabel "time (us)"
 set ylabel "V"
-set yrange [-0.05:1.9]
-set key bottom right opaque
+set yrange [-0.05:2.5]
+set ytics 0, 0.3, 1.8
+set key top left horizontal
 plot dat using ($1/1e3):3 with lines lw 1.5 lc rgb "#c03020" title "h1", \
      dat using ($1/1e3):4 with lines lw 1.5 lc rgb "#208040" title "h2", \
      dat using ($1/1e3):5 with lines lw 1 lc rgb "#808080" title "valid", \

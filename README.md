@@ -140,6 +140,9 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make extract     # the bank's reduced extraction for the receiver's benches
     make crossings   # outside CI: short benches at the crossings of the specified ranges, tank metal
     make mismatch    # outside CI: rx500 at tt with 5 fixed mismatch seeds
+    make -j3 sweep   # outside CI: rx500 at tt from -80 to -20 dBm (table: doc/sweep.md)
+    make plot-runs   # outside CI: the bank and tau benches at tt behind the curves
+    make plots       # the curves in doc/*.png (gnuplot-nox) from those runs and the model's BER
 
 Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-tb`,
 `make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/).
@@ -149,14 +152,15 @@ Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make
 - `signoff`, the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF
   OPEN means every failing item is on signoff/pending.
 - ngspice 45 (with XSPICE d_cosim), Icarus Verilog, Yosys (read_slang built in), Magic,
-  Netgen, KLayout, tclsh 8.6 with tcllib, GNU make; the sky130A kit under $PDK_ROOT.
+  Netgen, KLayout, tclsh 8.6 with tcllib, GNU make; the sky130A kit under $PDK_ROOT;
+  for make plots, Debian's gnuplot-nox.
 - `.ci/run` installs the Debian packages (make, tcl, tcllib, git) and checks the rest.
 
 ## Layout of the repository
 
 spice/ (one block a file; srr_front, srr_dets and shrsr9 are levels), rtl/ (srr_seq and its
 views), benches/ (decks, the Tcl drivers, the board include, the trim script trim.ctl),
-meas/ (tto.tcl), layout/ (Magic Tcl of each drawn cell; reduce_ext.tcl and the bank's
+meas/ (tto.tcl, sweep.tcl), plots/ (the curves' gnuplot scripts and their driver), layout/ (Magic Tcl of each drawn cell; reduce_ext.tcl and the bank's
 back-annotation), signoff/ (configurations, the locked limits, pending), doc/ (the design
 review table design_review.rst, failures.md, the cell notes and pictures), tests/ (tcltest;
 cases/ written here, faults/ the planted faults).
