@@ -71,7 +71,7 @@ foreach p $points {
     set e [dict get $d errors]
     set m [tcl::mathfunc::min {*}[dict get $d margin]]
     # 30 mV: the held_difference row's limit at -60 dBm
-    set res [expr {$e == 0 ? "decoded" : "$e errors"}]
+    set res [expr {$e == 0 ? "decoded" : $e == 1 ? "1 error" : "$e errors"}]
     if {min($d0, $d1) < 30} { append res ", held difference under 30 mV" }
     puts $md [format "| %s | %s | %.2f / %.2f | %.1f | %.4f | %s |" $p $e $d0 $d1 $m [dict get $d power] $res]
     puts $dat "$p $e $d0 $d1"

@@ -14,6 +14,7 @@ set grid
 set key top right opaque
 set arrow from code, graph 0 to code, graph 1 nohead dt 2 lc rgb "#606060"
 set label sprintf("trimmed code %d", code) at code, graph 0.06 offset 0.5,0
-plot dat using 1:($2 > 0 ? 1e3/$2 : 1/0) with linespoints pt 7 ps 0.5 lc rgb "#1f5fa0" title "f1 code, s2 = 0", \
-     dat using 1:($3 > 0 ? 1e3/$3 : 1/0) with linespoints pt 5 ps 0.5 lc rgb "#c03020" title "f2 code, s2 = 1", \
+# the two lie within a few per cent (the S2 step's balance): f1 as open circles over f2's line
+plot dat using 1:($3 > 0 ? 1e3/$3 : 1/0) with lines lw 1.5 lc rgb "#c03020" title "f2 code, s2 = 1", \
+     dat using 1:($2 > 0 ? 1e3/$2 : 1/0) with points pt 6 ps 0.8 lc rgb "#1f5fa0" title "f1 code, s2 = 0", \
      target with lines dt 3 lc rgb "#000000" title sprintf("trim target %g ns", target)
