@@ -39,7 +39,7 @@ mismatch: logic layout extract
 # outside CI: rx500 at tt over the available input power (one signoff sim a point, make -j sets
 # how many at once); meas/sweep.tcl tabulates errors and held differences, failures too, into
 # build/sweep/table.md (doc/sweep.md records one)
-SWEEP_DBM ?= -80 -70 -60 -50 -40 -30 -20
+SWEEP_DBM ?= -90 -80 -70 -60 -50 -40 -30 -25 -20
 sweep: logic layout extract
 	rm -rf build/sweep
 	mkdir -p build/sweep

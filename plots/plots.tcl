@@ -19,13 +19,17 @@ proc one {pattern target} {
     if {[llength $g] != 1} { die "[llength $g] files match $pattern (one due): run $target" }
     return [lindex $g 0]
 }
-# "TARGET on COMMIT, DATE" from a run folder's run.txt
+# "TARGET on COMMIT, DATE (NOTE)" from a run folder's run.txt: COMMIT DATE [NOTE]
 proc run_of {dir target} {
     set f [file join $dir run.txt]
     if {![file exists $f]} { die "$f is missing: run $target" }
-    lassign [string trim [slurp $f]] commit date
-    if {$date eq ""} { die "$f: unparsed (commit and date due)" }
-    return "$target on $commit, $date"
+    set t [string trim [slurp $f]]
+    if {![regexp {^(\S+) (\d{4}-\d\d-\d\d)(?: (.+))?$} $t -> commit date note]} {
+        die "$f: unparsed (commit and date due)"
+    }
+    set r "$target on $commit, $date"
+    if {$note ne ""} { append r " ($note)" }
+    return $r
 }
 # a gnuplot string literal
 proc q {s} { return "'[string map {' ''} $s]'" }
@@ -85,7 +89,8 @@ proc sweep {} {
     return [list $dat [run_of build/sweep "make sweep"] "failed=[q [join $failed {, }]]"]
 }
 
-# the model's BER curve: its run is named by the file's first header line
+# the model's BER curve: its run is named by the file's first header line that is not the
+# column names, or else by the file and its date
 proc ber {} {
     set dat build/model/ber.dat
     if {![file exists $dat]} { die "$dat is missing: run the model's BER target" }
@@ -93,7 +98,8 @@ proc ber {} {
     set n 0
     foreach line [split [slurp $dat] \n] {
         if {[string match "#*" $line]} {
-            if {$head eq ""} { set head [string trim [string range $line 1 end]] }
+            set h [string trim [string range $line 1 end]]
+            if {$head eq "" && ![string match "rate_kbps pin_dbm*" $h]} { set head $h }
             continue
         }
         if {[string trim $line] eq ""} continue
@@ -101,7 +107,9 @@ proc ber {} {
         incr n
     }
     if {$n == 0} { die "$dat: no points" }
-    if {$head eq ""} { set head $dat }
+    if {$head eq ""} {
+        set head "$dat of [clock format [file mtime $dat] -format %Y-%m-%d]"
+    }
     return [list $dat $head {}]
 }
 

@@ -140,7 +140,7 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make extract     # the bank's reduced extraction for the receiver's benches
     make crossings   # outside CI: short benches at the crossings of the specified ranges, tank metal
     make mismatch    # outside CI: rx500 at tt with 5 fixed mismatch seeds
-    make -j3 sweep   # outside CI: rx500 at tt from -80 to -20 dBm (table: doc/sweep.md)
+    make -j3 sweep   # outside CI: rx500 at tt from -90 to -20 dBm (table: doc/sweep.md)
     make plot-runs   # outside CI: the bank and tau benches at tt behind the curves
     make plots       # the curves in doc/*.png (gnuplot-nox) from those runs and the model's BER
 
@@ -160,7 +160,8 @@ Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make
 
 spice/ (one block a file; srr_front, srr_dets and shrsr9 are levels), rtl/ (srr_seq and its
 views), benches/ (decks, the Tcl drivers, the board include, the trim script trim.ctl),
-meas/ (tto.tcl, sweep.tcl), plots/ (the curves' gnuplot scripts and their driver), layout/ (Magic Tcl of each drawn cell; reduce_ext.tcl and the bank's
-back-annotation), signoff/ (configurations, the locked limits, pending), doc/ (the design
-review table design_review.rst, failures.md, the cell notes and pictures), tests/ (tcltest;
-cases/ written here, faults/ the planted faults).
+meas/ (tto.tcl, sweep.tcl), plots/ (the curves' gnuplot scripts and their driver), layout/
+(Magic Tcl of each drawn cell; reduce_ext.tcl and the bank's back-annotation), signoff/
+(configurations, the locked limits, pending), doc/ (the design review table
+design_review.rst, failures.md, sweep.md, the cell notes, pictures and curves), tests/
+(tcltest; cases/ written here, faults/ the planted faults).
