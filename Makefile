@@ -5,7 +5,7 @@ BENCH  ?= osc
 CORNER ?= tt
 TCLSH  ?= tclsh
 
-.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch
+.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch sweep plot-runs plots
 
 all: logic
 
@@ -35,6 +35,39 @@ crossings: logic layout extract
 # outside CI: rx500 at tt with 5 fixed mismatch seeds
 mismatch: logic layout extract
 	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
+
+# outside CI: rx500 at tt over the available input power (one signoff sim a point, make -j sets
+# how many at once); meas/sweep.tcl tabulates errors and held differences, failures too, into
+# build/sweep/table.md (doc/sweep.md records one)
+SWEEP_DBM ?= -90 -80 -70 -60 -50 -40 -30 -25 -20
+sweep: logic layout extract
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/sweep/run.txt
+	$(MAKE) $(SWEEP_DBM:%=build/sweep/p%.rc)
+	$(TCLSH) meas/sweep.tcl build/sweep $(SWEEP_DBM)
+
+# the bench's exit code is a result: a failed point stays in the table. temp and vdd are set, or
+# signoff would add the cold rows' -40 C, 1.98 V to each point.
+build/sweep/p%.rc:
+	mkdir -p build/sweep
+	signoff sim $(CONFIG) rx500 --corner tt --at temp=27 --at vdd=1.8 --at pin_dbm=$* -j 1 \
+	  --out build/sweep/p$* \
+	  > build/sweep/p$*.log 2>&1; echo $$? > $@
+
+# outside CI: the runs behind the curves of make plots that no sweep makes: the bank bench and
+# the tau bench (signoff/plots.toml) at tt
+plot-runs: logic layout extract
+	signoff sim $(CONFIG) bank --corner tt --out build/runs/bank_tt
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/runs/bank_tt/run.txt
+	signoff sim signoff/plots.toml tau --corner tt --out build/runs/tau_tt
+	echo "$$(git describe --always --dirty) $$(date +%F)" > build/runs/tau_tt/run.txt
+
+# the datasheet's curves (plots/*.gp, gnuplot-nox) into doc/, from the runs of make sweep, make
+# plot-runs and the model's BER curve (build/model/ber.dat); PLOTS picks some of them
+PLOTS ?= envelope tau bank sweep ber
+plots: layout-png
+	$(TCLSH) plots/plots.tcl $(PLOTS)
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
 cases:
