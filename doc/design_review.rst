@@ -35,7 +35,7 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - osc tau_ratio (own row tau_balance); rx500 diff_mv for both bits
      - tau_ratio 1.007 / 0.985 / 1.048 at tt / ss_cold / ff_hot on the extracted core (CI
        run); met; diff_mv for bit 0 at ss_cold 26.0 mV, then 32.3 mV with 25 % more detector
-       current (own run of 4d2c526): met
+       current (own run of 4d2c526; CI attempt on db57368): met
    * - DR2
      - tau under the on-tune tone is the forced response
      - serious
@@ -112,7 +112,7 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - decode_bit_250k
      - rx250 at tt: frame 0's 0 held -8.1 mV, the wrong sign (own run of bff9736; start-up
        of the detectors' clamp gate); with 25 % more detector current +68.4 mV and the 1
-       27.8 mV, errors 0 (own run of 4d2c526): met
+       27.8 mV, errors 0 (own run of 4d2c526; CI attempt on db57368): met
    * - DR13
      - tail current at 250 kb/s
      - minor
@@ -184,7 +184,9 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - tau_balance; the crossings; own rows decode_cold and held_difference_cold
      - balance met at the three corners; tt, -40 C, 1.98 V trims to code 18 and decodes
        (45.7 / 61.1 mV; own run of bff9736); codes 8 to 50 at every crossing; with 0.5 ohm
-       of tank metal no code at tt (pending: tail_range)
+       of tank metal no code at tt (pending: tail_range); ff, -40 C, 1.98 V trims to code 8
+       with an AC ratio of 1.094 and bit 1 holds 28.9 mV (own run of db57368; pending:
+       held_difference_ff_cold_hv)
    * - P1
      - the detectors' quiescent current gives an offset of its own
      - serious
@@ -255,4 +257,7 @@ and 1 ohm of metal at each tank node at tt, ss_cold and ff_hot):
 - tank metal: with 0.5 ohm at each node no tail code at tt and ss_cold, code 62 at ff_hot;
   with 1 ohm none (pending tail_range). The drawn tank has about 0.18 ohm in all.
 - rx500 at -40 C, 1.98 V (the own rows' point, run at each corner): errors 0; 45.7 / 61.1 mV
-  at tt, 26.3 / 52.6 mV at ss, 29.4 / 73.4 mV at ff (own runs of bff9736).
+  at tt, 26.3 / 52.6 mV at ss, 29.4 / 73.4 mV at ff (own runs of bff9736, as printed, frame
+  1 first). With 25 % more detector bias (db57368), bit 0 / bit 1: 76.3 / 55.3 mV at tt (CI
+  attempt on db57368), 31.5 / 65.2 mV at ss and 92.1 / 28.9 mV at ff (own runs of db57368):
+  bit 1 at ff is under 30 mV (pending held_difference_ff_cold_hv).

@@ -47,7 +47,11 @@ Runs behind the figures: *own runs of bff9736* (`signoff sim signoff/shrsr9.toml
 srr_dets, 2026-12-21), the *CI run* (`.ci/run` on a clean clone of 2d09bd1, whose circuits
 are those of bff9736, 2026-12-21: SIGNOFF PASS for srr_osc, srr_bank and srr_det, SIGNOFF
 OPEN for shrsr9 with every failing row pending, tcltest 34 of 34; every figure it shares
-with the own runs is the same), and each drawn cell's own `signoff run`. doc/design_review.rst
+with the own runs is the same), the *CI attempt on db57368* (`.ci/run` on a clean clone of
+db57368, which lands 25 % more detector bias, 2026-12-21: its receiver benches ran to the
+end; its osc bench timed out at 60 minutes under the load of other runs on the machine, so
+that run failed), and each drawn cell's own `signoff run`. The datasheet
+(doc/datasheet.md) gives the figures with their minimum and maximum; doc/design_review.rst
 names the run of every figure; signoff/pending lists what is not met.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
@@ -68,21 +72,23 @@ names the run of every figure; signoff/pending lists what is not met.
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | CI run (schematic detectors, det bench) |
 | comparator offset_mv, mean -/+ 3 sigma, 50 samples | +-10 mV | -6.28 / +5.35 | | | CI run (schematic) |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | CI run (det bench) |
-| rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | own runs of bff9736 |
-| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 46.2 / 53.4 | 32.3 / 52.8 | 43.9 / 79.6 | own runs of 4d2c526 |
-| rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 45.7 / 61.1 | 0, 26.3 / 52.6 | 0, 29.4 / 73.4 | own runs of bff9736 |
-| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 499.4 | 548.4 | 465.2 | own runs of bff9736 |
-| rx500 settle_pct (start-up, first valid frame) | | -0.146 | -0.146 | -0.091 | own runs of bff9736 |
-| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.655, 1.31 | 0.409, 0.819 | 0.945, 1.889 | tt: own run of 4d2c526; others bff9736 |
+| rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | CI attempt on db57368 |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 53.4 / 46.2 | 32.3 / 52.8 | 79.6 / 43.9 | CI attempt on db57368 |
+| rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 76.3 / 55.3 | 0, 31.5 / 65.2 | 0, 92.1 / 28.9 (pending) | tt: CI attempt on db57368; ss, ff: own runs of db57368 (signoff/crossings.toml) |
+| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 444.5 | 508.1 | 406.6 | CI attempt on db57368 |
+| rx500 settle_pct (start-up, first valid frame) | | -0.107 | -0.130 | -0.062 | CI attempt on db57368 |
+| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.655, 1.311 | 0.421, 0.843 | 0.965, 1.930 | CI attempt on db57368 |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
-rx250 at tt: trim tau_ratio 0.991 (tau_balance_250k, own run of bff9736), tail code 28;
-frame 0's 0 held +68.4 mV and the 1 27.8 mV, errors 0 (own run of 4d2c526).
+rx250 at tt (CI attempt on db57368): trim tau_ratio 0.991 (tau_balance_250k), tail code 28,
+the 1 held 27.8 mV, errors 0 (decode_bit_250k; frame 0's 0 +68.4 mV in the own run of
+4d2c526), power 0.623 mW. The osc, bank, det and cmp rows are from bff9736 and 2d09bd1:
+db57368 changes only srr_bias's nbc copies, which feed the detectors, the comparator and vrst.
 
-4d2c526 runs each nbc mirror (detectors, comparator, vrst) 25 % above the rule; the rows it
-moves are from own runs of that commit: rx500 diff_mv above, hold_margin_mv >= 406.6,
-0.655 mW at tt, 55.3 / 76.3 mV at tt, -40 C, 1.98 V. The other rows are from bff9736.
+Input power (make sweep, rx500 at tt; doc/sweep.md): errors 0 from -90 to -30 dBm, 1 error at
+-25 and -20 dBm; held difference >= 30 mV for both bits from -80 to -40 dBm. The benches have
+no thermal noise: the sensitivity is the model's estimate (doc/model.md).
 
 Tail trims over the specified range (bank, own runs of bff9736): codes 18 / 30 / 8 at tt /
 ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C, 1.62 V, 14 at ss with
@@ -93,6 +99,7 @@ high.
 
 make mismatch (rx500 at tt, 5 fixed seeds, on 72e210d, before the last bias and DAC
 changes): errors 0 in every sample; held differences 24.6 to 57.8 mV (sample 2: 24.6 / 29.2).
+MISMATCH_NEW
 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
@@ -101,7 +108,9 @@ Run times in the CI run (eight cores): the whole .ci/run 3112 s (240 CPU-minutes
 the shrsr9 sign-off 2850 s; rx500 1558 / 1606 / 1568 s at tt / ss_cold / ff_hot and 1459 s
 at tt, -40 C, 1.98 V; rx250 2139 s; osc about 21 minutes a corner; bank about 1 minute a
 corner on the reduced extraction. Over the plan's 20 minutes a corner for rx500 and 45
-minutes and 150 CPU-minutes for the whole run: pending rx500_time.
+minutes and 150 CPU-minutes for the whole run: pending rx500_time. Under the load of other
+runs (about 13 on eight cores) rx500 took 4086 to 4181 s a corner and rx250 4751 s, and the
+osc bench passed its 60 minutes (CI attempt on db57368): the CI run needs the machine alone.
 
 Sequencer (own runs on branch seq, 2026-12-21, `signoff sim signoff/shrsr9.toml seq|flow`):
 the seq bench, srr_seq around the real-number model in Icarus (227 frames, 181 random bits

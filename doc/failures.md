@@ -304,9 +304,9 @@ named here are in the datasheet's run table or in the README's results.
   tone at f1 is 125.9 ns at ss_cold against 163.9 at ff_hot (osc dtto_ns), where the bank's
   step is largest (1.47 MHz) and the amplitude lowest (306 mV). (4) 25 % more detector,
   comparator and vrst current through nbc (five W=2 L=1 copies into four W=1 L=2 diodes,
-  6.3 uA more): rx500 errors 0 and 46.2 / 53.4, 32.3 / 52.8, 43.9 / 79.6 mV at tt / ss_cold
-  / ff_hot, hold_margin_mv >= 406.6, power 0.655 mW at tt; at -40 C, 1.98 V 55.3 / 76.3 mV
-  (own runs of 4d2c526). Fix: (4), landed; srr_bias then draws 37.4 uA at tt with ibias
+  6.3 uA more): rx500 errors 0 and 53.4 / 46.2, 32.3 / 52.8, 79.6 / 43.9 mV (bit 0 / bit 1)
+  at tt / ss_cold / ff_hot, hold_margin_mv >= 406.6, power 0.655 mW at tt; at tt, -40 C,
+  1.98 V 76.3 / 55.3 mV (own runs of 4d2c526; the same in the CI attempt on db57368). Fix: (4), landed; srr_bias then draws 37.4 uA at tt with ibias
   (6.8 uA more, own op deck).
 - **rx250's start-up frame (decode_bit_250k).** Frame 0 (a 0, the first frame after en)
   held -95.0 mV (CI run of 602af05), then -18.6 mV with nbc's start-up fixed (own run of
@@ -318,3 +318,11 @@ named here are in the datasheet's run table or in the README's results.
   which also charges the clamp gate 25 % faster: frame 0 held +68.4 mV and the 1 after it
   27.8 mV, errors 0 (rx250 at tt, own run of 4d2c526). Fix: (3), landed with the entry
   above.
+- **Bit 1 at ff, -40 C, 1.98 V (open: held_difference_ff_cold_hv).** With 25 % more
+  detector bias the crossing holds 92.1 / 28.9 mV (bit 0 / bit 1, errors 0; own run of
+  db57368, signoff/crossings.toml); it held 29.4 / 73.4 mV before, on bff9736 (the order of
+  those two figures as printed: frame 1 first). What was seen: the trim takes tail code 8
+  there and its AC ratio tau(f2)/tau(f1) is 1.094, against 0.98 to 1.04 at the three
+  corners, so the f2 sample builds up about 9 % slower. The S2 step is 5.2 % of the tail at
+  every code, so the balance of losses at f1 and f2 differs at this crossing; which loss was
+  not measured. Not attempted yet.

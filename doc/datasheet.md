@@ -1,0 +1,153 @@
+# shrsr9 datasheet
+
+shrsr9 is a 900 MHz binary-FSK super-regenerative receiver macro on SKY130: tones at
+f1 = 911 MHz (bit 0) and f2 = 919 MHz (bit 1), 500 or 250 kb/s chosen by the rate pin,
+about 0.65 mW at 500 kb/s, 1.8 V (1.62 to 1.98 V), -40 to 85 C. One quenched LC oscillator
+samples each bit twice, once tuned to f1 and once to f2; the sample whose tank starts
+earlier wins. Two detectors turn each sample's time-to-oscillate (TTO) into a held voltage
+and a latched comparator decides the bit: there is no amplitude threshold. The oscillator
+is held within a few percent of critical gain (build-up time constant near 100 ns) by a
+6-bit tail code, which is what resolves the 8 MHz spacing with a coil whose bandwidth is
+45 MHz (Ayers, "Ultra-Low Power Receivers for Wireless Sensor Networks", chapter 4).
+
+Sources of each figure: **X** the extracted core (srr_osc, srr_bank and srr_dets drawn and
+extracted, the rest on the schematic), **S** the schematic, **M** the real-number model
+(model/srr_model.sv, an estimate). Runs are named in the run column; the README's Results
+give the same runs.
+
+## Application circuit
+
+```
+                 1.16 pF                      +------------------ shrsr9 ------------------+
+ 50 ohm source --||------+---- rf_in ---------| srr_ia (common gate)                        |
+                         |                    |                                             |
+                       29 nH                  |  tank_p ---+                                |
+                         |          +---------|------------+ srr_osc, srr_bank, srr_tail   |
+                        VSS       20 nH,      |  tank_n ---+ srr_dets, srr_cmp, srr_bias    |
+                                  Q = 20      |                                             |
+                                  +-----------|  ibias <- 10 uA                             |
+                                              |  clk 20 MHz, en, rate, codes -> srr_seq     |
+                                              |                       data, valid ->        |
+                                              +---------------------------------------------+
+```
+
+- Coil: 20 nH differential between tank_p and tank_n, Q = 20 at 915 MHz (5.75 ohm in
+  series in the benches). It is the tank's whole loss; each 1 ohm of board or package
+  resistance in series costs about 25 tail codes (see Limits).
+- Match: an L section from 50 ohm up to the IA's input of about 500 ohm: 1.16 pF in series
+  from the source, 29 nH shunt at rf_in, which is also the IA's DC path to VSS.
+- Bias: 10 uA into ibias (a diode-connected NMOS inside); en low sinks it.
+- Codes: f1_code and f2_code (7 bits) and tail_code (6 bits) are static, set per corner and
+  rate. The benches find them on the netlist judged (benches/trim.ctl: the bank's AC
+  resonance for f1 and f2, then the tail code whose small-signal tau is nearest 100 ns);
+  an on-chip search against a pilot tone is later work.
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) |
+| rf_in | in | RF from the match |
+| tank_p, tank_n | inout | coil pins |
+| ibias | in | 10 uA bias reference |
+| clk | in | 20 MHz; every interval of the frame is whole cycles |
+| en | in | 1 runs; 0 resets the sequencer at once and turns every bias off |
+| rate | in | 0: 500 kb/s, 1: 250 kb/s |
+| f1_code0..6, f2_code0..6, tail_code0..5 | in | trim codes, bit 0 first |
+| data, valid | out | decided bit; valid is high for one clock when data is new |
+
+rate and the codes are registered at each frame start; the first frame after en rises, or
+after rate changes, gives no valid. The first frame starts at the third rising clk edge
+after en.
+
+Block ports (spice/, one block a file; srr_front and shrsr9 are levels):
+
+| block | ports |
+|---|---|
+| srr_bias | VDD VSS ibias en nb nbc vrst vbia vcmn: nb for the tail DAC alone, nbc (the W=4 L=2 mirror rule at 12.5 uA) for the rest |
+| srr_ia | VDD VSS rf_in out vb quench: common gate into tank_p, rf_in shunted while quench is high |
+| srr_osc | VDD VSS tank_p tank_n tail quench tail_en vcmn |
+| srr_bank | VDD VSS tank_p tank_n b0..b6 |
+| srr_tail | VDD VSS tail c0..c5 s2 x2 nb vcmn: x2 turns the rate group off at 250 kb/s |
+| srr_dets | VDD VSS tank_p tank_n det1_en det2_en det_rst x2 h1 h2 vrst nb |
+| srr_cmp | VDD VSS inp inn en lat out nb: inputs 0.25 to 0.75 V; en 1 = preamp on; lat rising decides, lat = 0 resets (out = 0); out = 1 when inp > inn |
+| srr_seq | clk en rate f1_code f2_code tail_code cmp_out; quench tail_en tc s2 bank det_rst det1_en det2_en x2 cmp_en cmp_lat data valid |
+
+## Frame
+
+N = 1 at 500 kb/s, N = 2 at 250 kb/s; cycles of 50 ns.
+
+| cycles | phase | quench | tail | bank | detectors | comparator |
+|---|---|---|---|---|---|---|
+| 0 .. 2N-1 | Q1 | on | tail_code, flowing | f1_code | both reset | reset |
+| 2N .. 18N-1 | S1 | off | tail_code | f1_code | det1 integrates | off |
+| 18N .. 20N-1 | Q2 | on | S2 slices steered off | f2_code | hold | off |
+| 20N .. 36N-1 | S2 | off | tail_code less 5.2 % | f2_code | det2 integrates | off |
+| 36N .. 40N-1 | C | on | slices back | f1_code | hold | preamp 36N, latch 38N, data and valid 39N |
+
+## Electrical characteristics
+
+Corners: ss_cold (ss, -40 C, 1.62 V, res and cap high), tt (27 C, 1.8 V), ff_hot (ff,
+85 C, 1.98 V, res and cap low); min and max are over those three unless a condition says
+otherwise. Input power is the available power of the 50 ohm source; tones at -60 dBm.
+Runs: *CI-A*, `.ci/run` on a clean clone of db57368 (2026-12-21; its receiver benches
+finished, its osc bench timed out under the load of other runs); *CI-B*, `.ci/run` on
+2d09bd1 (circuits of bff9736: the same oscillator, bank and detectors, 20 % less detector
+bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the model bench
+(`signoff sim signoff/shrsr9.toml model`).
+
+| parameter | condition | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| data rate | rate = 0 / 1 | | 500 / 250 | | kb/s | |
+| bit errors, pattern 01 | 500 kb/s, -60 dBm | | 0 | 0 | bits | X, CI-A |
+| bit errors, a 1 after a 0 | 250 kb/s, tt | | 0 | | bits | X, CI-A |
+| held difference, bit 0 / bit 1 | 500 kb/s | 32.3 / 43.9 | 53.4 / 46.2 | 79.6 / 52.8 | mV | X, CI-A |
+| held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI-A |
+| held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI-A |
+| input power that decodes | 500 kb/s, tt, no noise in the transistors | -80 | | -30 | dBm | X, sweep |
+| sensitivity, BER 1e-3 | 250 kb/s, tt | | SENS | | dBm | M, model (estimate) |
+| build-up time constant f1 / f2 | trimmed | 101.1 | 101.4 / 102.0 | 106.1 | ns | X, CI-B |
+| tau(f2) / tau(f1) | trimmed, 500 kb/s | 0.985 | 1.007 | 1.048 | | X, CI-B |
+| tank amplitude, kicked sample | trimmed | 306 | 403 | 416 | mV peak, differential | X, CI-B |
+| quench decay within 100 ns | no tone / -60 dBm tone | 136.4 / 96.3 | 151.0 / 108.8 | | dB | X, CI-B |
+| bank range | 128 codes | 823.6 to 945.5 | 844.5 to 944.7 | 869.1 to 951.4 | MHz | X, CI-B |
+| bank step in 902 to 928 MHz | | 0.75 | 1.08 | 1.47 | MHz | X, CI-B |
+| tail code at trim | 500 kb/s (of 63) | 25 | 28 | 37 | | X, CI-A |
+| comparator offset, 3 sigma | 50 mismatch samples, tt | -6.28 | | +5.35 | mV | S, CI-A |
+| detector offset, 3 sigma | 50 samples, tt and ff_hot | -4.04 | | +4.36 | mV | S, CI-A |
+| detector gain error | against I_clamp dTTO / C_h | -1.44 | -0.93 | | % | S, CI-A |
+| supply power | 500 kb/s, logic included | 0.421 | 0.655 | 0.965 | mW | X, CI-A |
+| energy per bit | 500 kb/s | 0.84 | 1.31 | 1.93 | nJ/b | X, CI-A |
+| supply power | 250 kb/s, tt | | 0.623 | | mW | X, CI-A |
+| supply current, en = 0 | ibias sunk | | 10.0 | | uA | S, own op deck |
+
+The transistor benches carry no thermal noise, so the held difference hardly depends on the
+input power below -50 dBm: the weakest point that decodes in the sweep (-80 dBm) is a bound
+of the benches, not a sensitivity. The sensitivity comes from the model, whose noise is the
+tank's .noise density. At -30 dBm bit 0 holds only 3.2 mV and at -20 dBm the pattern fails
+(1 error): the input then drives the tank well above its start level in both samples.
+
+Not met: the stretch energy row (1.2 nJ/b; 1.31 at tt) and the plan's budgets that
+signoff/pending lists (power 0.56 mW, bias 25 uA, and others, each with its figure).
+
+## Area and power by block
+
+| block | area (um^2) | supply current at tt, 500 kb/s (uA) |
+|---|---|---|
+| srr_osc (drawn) | 1,549 | the tail's current: 249 at code 28 (244 averaged with the S2 step) |
+| srr_bank (drawn) | 19,777 | 0 |
+| srr_dets (drawn) | 22,064 | with srr_cmp: about 11, the remainder of the total |
+| srr_tail | 717 of gates, not drawn | (counted with srr_osc) |
+| srr_bias | 2,719 of devices (258 gates, 1,684 MIM, 777 poly), not drawn | 37.4, ibias included |
+| srr_ia | 443 of devices, not drawn | 64.2 |
+| srr_cmp | 425 of devices, not drawn | 30 while enabled, a tenth of the frame |
+| srr_seq | SEQAREA | 7.6 (logic_mw 0.0137) |
+| total | | 364 (0.655 mW) |
+
+Areas of drawn cells are CELL.area_um2 of each cell's own `signoff run` (2026-12-21); the
+others are the sums of W L of their devices from the schematic, a floor for their layout.
+Currents: the total, the logic and the tail code from CI-A's rx500 at tt; srr_bias, srr_ia
+and the tail from operating-point decks of those blocks at tt (en high, quench low, tail
+node at 0.45 V), 2026-12-21; the comparator's from its bench.
+
+CURVES
