@@ -5,7 +5,8 @@ BENCH  ?= osc
 CORNER ?= tt
 TCLSH  ?= tclsh
 
-.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch
+.PHONY: all demo sim test tcltest signoff pending cases logic clean crossings mismatch \
+  model-run model-ber model-records
 
 all: logic
 
@@ -35,6 +36,24 @@ crossings: logic layout extract
 # outside CI: rx500 at tt with 5 fixed mismatch seeds
 mismatch: logic layout extract
 	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
+
+# outside CI: the model bench at tt into build/runs/model_tt, then from its figures the model's
+# bit error rate curve (build/model/ber.dat, 10,000 bits a point) and its 100,000-bit records
+# at -60 dBm (build/model/record_*.dat); run the last two with -j2
+MODEL_PAR ?= build/runs/model_tt/spec/model/tt/model.par
+model-run: logic layout extract
+	signoff sim $(CONFIG) model --corner tt --out build/runs/model_tt
+
+model-ber: build/model/ber_500.dat build/model/ber_250.dat
+	(head -1 build/model/ber_500.dat; grep -hv '^#' $^) > build/model/ber.dat
+
+build/model/ber_%.dat: $(MODEL_PAR) model/srr_model.sv model/srr_model_tb.sv rtl/srr_seq.sv
+	$(TCLSH) benches/model_ber.tcl ber $* $(MODEL_PAR) build/model
+
+model-records: build/model/record_500.dat build/model/record_250.dat
+
+build/model/record_%.dat: $(MODEL_PAR) model/srr_model.sv model/srr_model_tb.sv rtl/srr_seq.sv
+	$(TCLSH) benches/model_ber.tcl record $* $(MODEL_PAR) build/model
 
 # the synthetic envelopes of tests/cases/ (committed; this remakes them)
 cases:

@@ -48,11 +48,23 @@ package srr_model_pkg;
     return x < 0.0 ? 0.0 : (x > 1.0 ? 1.0 : x);
   endfunction
 
+  // integral of clip01 from 0 to x
+  function real clip01_int(input real x);
+    return x < 0.0 ? 0.0 : (x > 1.0 ? x - 0.5 : 0.5 * x * x);
+  endfunction
+
+  // mean of clip01(u) while u moves linearly from u0 to u1
+  function real clip01_mean(input real u0, input real u1);
+    if (u1 - u0 < 1e-9 && u0 - u1 < 1e-9) return clip01(0.5 * (u0 + u1));
+    return (clip01_int(u1) - clip01_int(u0)) / (u1 - u0);
+  endfunction
+
 endpackage
 
 // ------------------------------------------------------------------------------------------
 // Tank envelope, complex, in the frame of the tone (v = Re{a exp(j w_rf t)}):
 //   da/dt = (sigma (1 - |a|^2 / A_lim^2) - j (w_rf - w0)) a + K (V_src + n)
+//   (the limit as a cubic -gm gives it, A_lim from the kicked frame at f1 and f2)
 //   sigma = 1/tau(f0) while sampling, -1/tau_q in the quench, -1/tau_tank with the tail off
 //   K = |H(f0)| / tau_ac: the AC gain from the source to the tank over the AC tau, so that
 //   the steady drive K V / |sigma - j dw| is the AC response: the 8 MHz spacing is filtered by
@@ -75,9 +87,10 @@ module srr_model_tank (
   real tc0, tc0x, dsig, dsigx;              // trimmed tail code, 1/tau per code (1/ns)
   real hin1, hin2, hq;                      // |v_tank / v_src| at resonance; in the quench
   real tac1, tac2;                          // AC tau of the trim, ns
-  real decay_db, alim, tau_tank, en1, en2;  // quench decay, limit, tank alone, noise V/rtHz
-  real dt;                                  // step, ns
-  int  seed;
+  real decay_db, alim1, alim2, tau_tank;    // quench decay, limit at f1 and f2, tank alone
+  real en1, en2, alim;                      // noise at f1 and f2, V/rtHz
+  real dt_min, dt_max;                      // steps, ns
+  int  seed, noise;
 
   initial begin
     code1    = par("f1_code", 28);
@@ -98,78 +111,131 @@ module srr_model_tank (
     hin2     = par("hin2", 50.0);
     hq       = par("hin_quench", 0.05);
     decay_db = par("decay_db", 150.0);
-    alim     = par("amp_mv", 400.0) * 1e-3;
+    alim1    = par("amp1_mv", 400.0) * 1e-3;
+    alim2    = par("amp2_mv", 400.0) * 1e-3;
     tau_tank = par("tau_tank_ns", 6.96);
     en1      = par("en1_nv", 5.0) * 1e-9;
     en2      = par("en2_nv", 5.0) * 1e-9;
-    dt       = 1.0;
-    if ($value$plusargs("model_dt=%f", dt)) ;
+    dt_min   = 0.5;
+    dt_max   = 20.0;
+    if ($value$plusargs("model_dt_max=%f", dt_max)) ;
+    noise    = 1;
+    if ($value$plusargs("noise=%d", noise)) ;
     seed     = 1;
     if ($value$plusargs("seed=%d", seed)) ;
   end
 
-  real ar, ai;      // a, V
-  initial begin ar = 0.0; ai = 0.0; env = 0.0; end
+  real ar, ai;          // a, V
+  real t_last, h;       // last update, next step (ns)
+  initial begin ar = 0.0; ai = 0.0; env = 0.0; t_last = 0.0; h = 0.0; end
 
   // tuning: bank code to resonance, through the two trimmed codes
   function real f0_mhz(input real code);
-    return fres1 + (code - code1) * (fres2 - fres1) / (code2 - code1);
+    f0_mhz = fres1 + (code - code1) * (fres2 - fres1) / (code2 - code1);
   endfunction
   // a figure at f0, from its values at the two resonances
   function real at_f0(input real f, input real v1, input real v2);
-    return v1 + (f - fres1) * (v2 - v1) / (fres2 - fres1);
+    at_f0 = v1 + (f - fres1) * (v2 - v1) / (fres2 - fres1);
   endfunction
 
-  real f0, sig, dw, k, vsrc, srn, g, lr, li, er, ei, cr, ci, nr, ni, m2, tq_ns, vn, den;
-  always begin
-    #(dt);
+  // coefficients of the present controls
+  bit  grow;            // sampling: sigma follows the limit
+  real sig0, dw, k, vsrc, vn, f0;
+  task coefficients;
     f0   = $isunknown(bank) ? fres1 : f0_mhz(bank);
     // open-circuit peak of the source: 2 sqrt(2 x 50 ohm x P)
     vsrc = rf_dbm < -190.0 ? 0.0 : 2.0 * $sqrt(100.0 * $pow(10.0, rf_dbm / 10.0 - 3.0));
-    dw   = rf_dbm < -190.0 ? 0.0 : 2.0 * PI * (rf_mhz - f0) * 1e-3;      // rad/ns
-    vn   = at_f0(f0, en1, en2);
-    k    = at_f0(f0, hin1 / tac1, hin2 / tac2);                          // 1/ns
-    m2   = (ar * ar + ai * ai) / (alim * alim);
-    if ($isunknown({tail_en, quench, x2, tc, bank}) || !tail_en) begin
+    dw   = rf_dbm < -190.0 ? 0.0 : 2.0 * PI * (rf_mhz - f0) * 1e-3;     // rad/ns
+    vn   = noise ? at_f0(f0, en1, en2) : 0.0;
+    k    = at_f0(f0, hin1 / tac1, hin2 / tac2);                         // 1/ns
+    alim = at_f0(f0, alim1, alim2);
+    grow = 0;
+    if ($isunknown({tail_en, quench, x2, tc}) || !tail_en) begin
       // tail off (or controls not yet driven): the tank alone
-      sig = -1.0 / tau_tank;
-      k   = 0.0;
+      sig0 = -1.0 / tau_tank;
+      k    = 0.0;
     end else if (quench) begin
-      // decay_db within the 2N-cycle quench; the rf shunt's drive gives the AC's |H| in it
-      tq_ns = x2 ? 200.0 : 100.0;
-      sig = -decay_db * $ln(10.0) / 20.0 / 100.0;
-      k   = hq * (-sig);
+      // decay_db within the 100 ns quench; the rf shunt's drive gives the AC's |H| in it
+      sig0 = -decay_db * $ln(10.0) / 20.0 / 100.0;
+      k    = hq * (-sig0);
     end else begin
-      sig = 1.0 / (x2 ? at_f0(f0, tau1x, tau2x) : at_f0(f0, tau1, tau2))
-            + (tc - (x2 ? tc0x : tc0)) * (x2 ? dsigx : dsig);
-      sig = sig * (1.0 - m2);
+      grow = 1;
+      sig0 = 1.0 / (x2 ? at_f0(f0, tau1x, tau2x) : at_f0(f0, tau1, tau2))
+             + (tc - (x2 ? tc0x : tc0)) * (x2 ? dsigx : dsig);
     end
-    // exact step: a' = e^(l dt) a + (e^(l dt) - 1)/l K V + K w,  l = sig - j dw
-    lr = sig;
-    li = -dw;
-    g  = $exp(lr * dt);
-    er = g * $cos(li * dt);
-    ei = g * $sin(li * dt);
-    den = lr * lr + li * li;
-    // (e - 1)/l
-    cr = ((er - 1.0) * lr + ei * li) / den;
-    ci = (ei * lr - (er - 1.0) * li) / den;
-    // noise: each quadrature of the source's noise, integrated over the step (V ns)
-    srn = vn * $sqrt(dt * 1e-9) * 1e9;
-    nr  = srn * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    ni  = srn * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endtask
+
+  // one exact step of length dt with the coefficients of its start:
+  //   a' = e^(l dt) a + (e^(l dt) - 1)/l K V + K w,   l = sigma - j dw
+  //   w: the noise integrated with e^(l (dt - s)), each quadrature of variance
+  //   vn^2 (e^(2 sigma dt) - 1) / (2 sigma)
+  real sig, g, er, ei, cr, ci, den, var_w, nr, ni;
+  task advance(input real dt);
+    // the limit: |a| over the step as the undriven equation gives it exactly,
+    //   |a'|^2 = |a|^2 e / (1 + |a|^2 / A_lim^2 (e - 1)),  e = e^(2 sigma dt)
+    sig = sig0;
+    if (grow) begin
+      g   = $exp(2.0 * sig0 * dt);
+      sig = 0.5 * $ln(g / (1.0 + (ar * ar + ai * ai) / (alim * alim) * (g - 1.0))) / dt;
+    end
+    g   = $exp(sig * dt);
+    er  = g * $cos(dw * dt);
+    ei  = -g * $sin(dw * dt);
+    den = sig * sig + dw * dw;
+    if (den * dt * dt < 1e-12) begin
+      cr = dt;
+      ci = 0.0;
+    end else begin
+      cr = ((er - 1.0) * sig - ei * dw) / den;
+      ci = (ei * sig + (er - 1.0) * dw) / den;
+    end
+    nr = 0.0;
+    ni = 0.0;
+    if (vn > 0.0) begin
+      var_w = (sig * sig * dt * dt < 1e-12) ? dt : (g * g - 1.0) / (2.0 * sig);
+      var_w = vn * $sqrt(var_w * 1e9);
+      nr = var_w * $dist_normal(seed, 0, 1000000) * 1e-6;
+      ni = var_w * $dist_normal(seed, 0, 1000000) * 1e-6;
+    end
     nr = er * ar - ei * ai + k * (cr * vsrc + nr);
     ai = ei * ar + er * ai + k * (ci * vsrc + ni);
     ar = nr;
     env = $sqrt(ar * ar + ai * ai);
+  endtask
+
+  logic [17:0] ctl;
+  real dbm, mhz;
+  initial begin ctl = 'x; dbm = 1.0; mhz = 0.0; end
+  // steps of 5 % of the envelope's growth while sampling (at most dt_max), one step through a
+  // quench; any control change ends the step at once
+  always begin
+    fork
+      #(h);
+      @(quench or tail_en or s2 or x2 or tc or bank or rf_dbm or rf_mhz);
+    join_any
+    disable fork;
+    if ($realtime > t_last) advance($realtime - t_last);
+    t_last = $realtime;
+    if ({quench, tail_en, s2, x2, tc, bank} !== ctl || rf_dbm != dbm || rf_mhz != mhz) begin
+      ctl = {quench, tail_en, s2, x2, tc, bank};
+      dbm = rf_dbm;
+      mhz = rf_mhz;
+      coefficients;
+    end
+    h = grow ? 0.05 / (sig0 * (1.0 - env * env / (alim * alim)) + 1e-9) : 1000.0;
+    if (h < 0.0) h = -h;
+    if (h > dt_max) h = dt_max;
+    if (h < dt_min) h = dt_min;
   end
 endmodule
 
 // ------------------------------------------------------------------------------------------
-// Detector: the LVT pair's current is square-law in the envelope above its quiescent I_q;
-// once it passes the dead zone I_dz the steering pair takes the clamp current from h:
-//   i_pair = I_q (1 + (A / A_sq)^2)
-//   s      = clip(1/2 + (i_pair - I_dz) / I_w)
+// Detector: the LVT pair's rectified current grows as A^2 (square law); once it passes the dead
+// zone (about 6 I_q, which so never reaches h) the steering pair takes the clamp current from h.
+// The turn-on is the det bench's envelope drive at the corner: the envelope at which the
+// discharge reaches 10, 50 (step-equivalent) and 90 % of its full rate, with the d node's lag
+// in it.
+//   s         = clip(1/2 + 0.8 (A^2 - A_on^2) / (A_90^2 - A_10^2))
 //   C_h dh/dt = -I_clamp s     (C_h doubled with x2; the clamp source leaves saturation below
 //                               h_sat)
 // rst puts h at vrst; with en low h holds.
@@ -179,28 +245,30 @@ module srr_model_det (
   output real  h
 );
   import srr_model_pkg::*;
-  real iq, idz, iw, asq, icl, ch, vrst, hsat;
+  real a_on, a_10, a_90, icl, ch, vrst, hsat;
   initial begin
-    iq   = par("det_iq_ua", 0.09) * 1e-6;
-    idz  = par("det_idz_ua", 0.5) * 1e-6;
-    iw   = par("det_iw_ua", 0.05) * 1e-6;
-    asq  = par("det_asq_mv", 60.0) * 1e-3;
+    a_on = par("det_on_mv", 345.0) * 1e-3;
+    a_10 = par("det_on10_mv", 340.0) * 1e-3;
+    a_90 = par("det_on90_mv", 350.0) * 1e-3;
     icl  = par("det_iclamp_ua", 1.0) * 1e-6;
-    ch   = par("det_ch_pf", 2.85) * 1e-12;
-    vrst = par("vrst_v", 0.68);
+    ch   = par("det_ch_pf", 2.9) * 1e-12;
+    vrst = par("vrst_v", 0.67);
     hsat = 0.30;
     h    = vrst;
   end
 
-  real s, t_last, ipair;
-  initial begin s = 0.0; t_last = 0.0; end
+  // discharge since the last update, A^2 taken as linear over it
+  real u, u_last, t_last, rate;
+  bit  en_was;
+  initial begin u_last = 0.0; t_last = 0.0; en_was = 0; end
   always @(env or en or rst) begin
-    // discharge since the last update at its rate then, then the new rate
+    u    = 0.5 + 0.8 * (env * env - a_on * a_on) / (a_90 * a_90 - a_10 * a_10);
+    rate = icl * clip01(h / hsat) * 1e-9 / (ch * (x2 ? 2.0 : 1.0));       // V/ns at s = 1
     if (rst) h = vrst;
-    else if (en) h = h - icl * s * clip01(h / hsat) * ($realtime - t_last) * 1e-9 / (ch * (x2 ? 2.0 : 1.0));
+    else if (en_was) h = h - rate * clip01_mean(u_last, u) * ($realtime - t_last);
     t_last = $realtime;
-    ipair = iq * (1.0 + (env / asq) * (env / asq));
-    s = en ? clip01(0.5 + (ipair - idz) / iw) : 0.0;
+    en_was = (en === 1'b1);
+    u_last = u;
   end
 endmodule
 
