@@ -40,7 +40,7 @@ mismatch: logic layout extract
 # outside CI: the model bench at tt into build/runs/model_tt, then from its figures the model's
 # bit error rate curve (build/model/ber.dat, 10,000 bits a point) and its 100,000-bit records
 # at -60 dBm (build/model/record_*.dat); run the last two with -j2
-MODEL_PAR ?= build/runs/model_tt/spec/model/tt/model.par
+MODEL_PAR ?= build/runs/model_tt/spec/model/tt/model_phys.par
 model-run: logic layout extract
 	signoff sim $(CONFIG) model --corner tt --out build/runs/model_tt
 

@@ -1,17 +1,6 @@
-# model.tcl: the model bench (signoff command bench): the block figures of the real-number model
-# from the transistors at the corner, a short transistor run with the same stimulus, then the
-# model (model/srr_model.sv under srr_seq, Icarus): held_error_pct for bit 0 and bit 1, the long
-# records and sens_dbm.
-#   1. trim at 500 and at 250 kb/s (benches/trim.ctl)
-#   2. AC and .noise at the trimmed samples: drive |v_tank / v_src|, resonances, tau per tail
-#      code, the quenched drive, the tank's noise referred to the source (KLU off)
-#   3. srr_front, PWL controls from the operating point with en high: frame 0 the -60 dBm tone
-#      at f1, frame 1 at f2 (the held differences compared), frame 2 no tone and a kick at each
-#      sample start (tau, limit and quench decay for the model)
-#   4. srr_dets: the envelope drive (I_q, square law, turn-on, I_clamp / C_h)
-#   5. srr_cmp: offset (benches/cmp.sp on the corner's header)
-#   6. the model: the same two frames without noise; 10,000 bits at each rate; the sensitivity
-#      search at 250 kb/s with noise
+# model.tcl: the model bench (signoff command bench): the real-number model's figures from the
+# transistors at the corner, then model/srr_model.sv under srr_seq against a short transistor run
+# of the same stimulus (held_error_pct), its long records and sens_dbm (doc/model.md).
 
 foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
     if {![info exists ::env($v)]} {
@@ -85,17 +74,17 @@ proc figures {text} {
 proc need {d key} {
     if {![dict exists $d $key]} { fail "the measure '$key' is missing" }
     set v [lindex [dict get $d $key] end]
-    if {![string is double -strict $v] || $v ne $v + 0 && [string match -nocase *nan* $v]} {
+    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
         fail "the measure '$key' is not a number: $v"
     }
     return $v
 }
 
-proc code_sources {name code width {prefix V}} {
+proc code_sources {name code width} {
     set s ""
     for {set b 0} {$b < $width} {incr b} {
         set lvl [expr {($code >> $b) & 1 ? "{vdd}" : "0"}]
-        append s "${prefix}${name}$b ${name}$b 0 $lvl\n"
+        append s "V${name}$b ${name}$b 0 $lvl\n"
     }
     return $s
 }
@@ -176,6 +165,7 @@ meas ac m_yh find a_yi at=\$&m_fh
 meas ac m_yr find a_yr at=\$&m_f
 let m_tau = (m_yh - m_yl)/(2*pi*2e6)/(-m_yr)*1e9
 let m_fmhz = m_f/1e6
+set fres_${tag} = \$&m_f
 echo \"fres_${tag}_mhz = \$&m_fmhz\"
 echo \"tau_${tag}_ns = \$&m_tau\"
 "
@@ -192,11 +182,12 @@ alter @iinj\[acmag\] = 1
 alter @vrf\[acmag\] = 0
 "
 }
-proc noise_meas {tag f0} {
-    set fa [expr {$f0 - 2e6}]
-    set fb [expr {$f0 + 2e6}]
+# at the resonance of the last ac_meas (its plot current)
+proc noise_meas {tag} {
     return "
-noise v(tank_p,tank_n) vrf lin 41 $fa $fb
+let m_na = m_f - 2e6
+let m_nb = m_f + 2e6
+noise v(tank_p,tank_n) vrf lin 41 \$&m_na \$&m_nb
 setplot previous
 let m_en = inoise_spectrum\[20\]*1e9
 echo \"en_${tag}_nv = \$&m_en\"
@@ -209,16 +200,15 @@ proc ac_deck {rate x2 c1 c2 tc} {
     set s2off "alter vs2 dc = 0\n"
     set ctl "set num_threads=1\n"
     if {!$x2} {
-        # f1 sample; the tail one code up; f2 sample; f1 off the f2 tank; quenched; noise
-        append ctl [ac_meas f1] [code_alter tc [expr {$tc + 1}] 6] [ac_meas f1up] [code_alter tc $tc 6]
+        # f1 sample; the tail one code up; quenched; tail off; f2 sample, and the f1 tone on it
+        append ctl [ac_meas f1] [noise_meas f1] [drive_meas f1 {$fres_f1}]
+        append ctl [code_alter tc [expr {$tc + 1}] 6] [ac_meas f1up] [code_alter tc $tc 6]
         append ctl "op\nlet m_vrst = v(xf.vrst)\nlet m_cm = (v(tank_p) + v(tank_n))/2\n"
         append ctl "echo \"vrst_v = \$&m_vrst\"\necho \"tank_cm_v = \$&m_cm\"\n"
-        append ctl [noise_meas f1 911e6]
-        append ctl [drive_meas f1 911e6]
-        append ctl "alter vq dc = $vdd\n" [drive_meas quench 911e6] "alter vq dc = 0\n"
+        append ctl "alter vq dc = $vdd\n" [drive_meas quench {$fres_f1}] "alter vq dc = 0\n"
         append ctl "alter vten dc = 0\n" [ac_meas tankoff] "alter vten dc = $vdd\n"
-        append ctl [code_alter b $c2 7] $s2on [ac_meas f2] [drive_meas f2 919e6] [drive_meas f1off 911e6]
-        append ctl [noise_meas f2 919e6]
+        append ctl [code_alter b $c2 7] $s2on [ac_meas f2] [noise_meas f2] [drive_meas f2 {$fres_f2}]
+        append ctl [drive_meas f1off 911e6]
     } else {
         append ctl [ac_meas f1] [code_alter tc [expr {$tc + 1}] 6] [ac_meas f1up] [code_alter tc $tc 6]
         append ctl [code_alter b $c2 7] $s2on [ac_meas f2]
@@ -377,27 +367,93 @@ puts [format "tr_held_mv = %.3f" $tr0]
 puts [format "tr_held_mv = %.3f" $tr1]
 set decay_db [need $fr decay_db]
 lassign [tto::read_wave [file join $dir frames_tank.dat]] ts vs
+# frame 2, the kicked samples: tau (meas/tto.tcl), the limit, the frequency while the envelope
+# grows from 5 to 40 mV (the tank's tuning in the transient), the envelope for the turn-on
 set taus {}
 set lims {}
+set freqs {}
+set envs {}
 foreach {a b} {100e-9 900e-9 1000e-9 1800e-9} {
-    set ev [tto::envelope $ts $vs [expr {$t2 + $a}] [expr {$t2 + $b}]]
-    lappend taus [expr {[tto::tau $ev [expr {$t2 + $a}] [expr {$t2 + $b}]] * 1e9}]
-    lappend lims [tto::limit $ev [expr {$t2 + $a}] [expr {$t2 + $b}]]
+    set ta [expr {$t2 + $a}]
+    set tb [expr {$t2 + $b}]
+    set ev [tto::envelope $ts $vs $ta $tb]
+    lappend envs $ev
+    lappend taus [expr {[tto::tau $ev $ta $tb] * 1e9}]
+    lappend lims [tto::limit $ev $ta $tb]
+    set tlo ""
+    set thi ""
+    foreach pt $ev {
+        lassign $pt t e
+        if {$tlo eq "" && $e >= 0.005} { set tlo $t }
+        if {$thi eq "" && $e >= 0.040} { set thi $t }
+    }
+    if {$tlo eq "" || $thi eq "" || $thi - $tlo < 50e-9} { fail "frames: no growth from 5 to 40 mV in [expr {$ta * 1e9}] ns" }
+    set z {}
+    set n [llength $ts]
+    for {set i 1} {$i < $n} {incr i} {
+        set t [lindex $ts $i]
+        if {$t < $tlo} continue
+        if {$t > $thi} break
+        set v0 [lindex $vs [expr {$i - 1}]]
+        set v1 [lindex $vs $i]
+        if {$v0 < 0 && $v1 >= 0} {
+            set t0 [lindex $ts [expr {$i - 1}]]
+            lappend z [expr {$t0 + ($t - $t0) * (-$v0) / ($v1 - $v0)}]
+        }
+    }
+    if {[llength $z] < 20} { fail "frames: too few cycles to measure the frequency" }
+    lappend freqs [expr {([llength $z] - 1) / ([lindex $z end] - [lindex $z 0]) / 1e6}]
 }
 unset ts vs
 lassign $taus tau1 tau2
+lassign $freqs ftr1 ftr2
 set alim [expr {1e3 * [lindex $lims 0]}]
 puts [format "tau_ns = %.3f" $tau1]
 puts [format "tau_ns = %.3f" $tau2]
 puts [format "amp_mv = %.2f" $alim]
 puts [format "amp_mv = %.2f" [expr {1e3 * [lindex $lims 1]}]]
 puts "decay_db = $decay_db"
+puts [format "ftr1_mhz = %.3f" $ftr1]
+puts [format "ftr2_mhz = %.3f" $ftr2]
+# the envelope at time t of a sample's half-cycle peaks (linear between peaks)
+proc env_of {ev t} {
+    set prev ""
+    foreach pt $ev {
+        if {[lindex $pt 0] >= $t} {
+            if {$prev eq ""} { return [lindex $pt 1] }
+            lassign $prev ta ea
+            lassign $pt tb eb
+            return [expr {$ea + ($eb - $ea) * ($t - $ta) / ($tb - $ta)}]
+        }
+        set prev $pt
+    }
+    fail "frames: no envelope at [expr {$t * 1e9}] ns"
+}
+# the held values of the frames, 1 ns apart: columns t h1 t h2
+set f [open [file join $dir frames_h.dat]]
+set fh {}
+while {[gets $f line] >= 0} {
+    set c [regexp -all -inline {\S+} $line]
+    if {[llength $c] == 0} continue
+    if {[llength $c] != 4} { close $f; fail "frames_h.dat: unparsed line '$line'" }
+    lappend fh [list [lindex $c 0] [lindex $c 1] [lindex $c 3]]
+}
+close $f
+if {[lindex $fh end 0] < $tstop - 20e-9} { fail "frames_h.dat is short" }
+set fstep [expr {([lindex $fh end 0] - [lindex $fh 0 0]) / ([llength $fh] - 1)}]
+proc fh_at {t col} {
+    global fh fstep
+    set i [expr {int(round(($t - [lindex $fh 0 0]) / $fstep))}]
+    if {$i < 0 || $i >= [llength $fh]} { fail "frames: no held value at $t" }
+    return [lindex $fh $i $col]
+}
 
 # ---- 4. the detectors: the envelope drive ----------------------------------------------------
-# srr_dets from a tank stand-in: det1 (S1, 100-900 ns) sees an envelope that grows at the kicked
-# frame's tau and settles to its limit by the model's law, A = A_lim / sqrt(1 + e^(-2 (t - tx)
-# / tau)); its discharge gives the turn-on (step-equivalent, 10 % and 90 % of the full rate) and
-# I_clamp / C_h. det2 (S2, 1000-1800 ns) has h2 held at vrst and the tank at its limit: I_clamp.
+# srr_dets fed by srr_bias as in srr_front (nbc, vrst), from a tank stand-in: det1 (S1, 100-900
+# ns) sees an envelope that grows at the kicked frame's tau to its limit by the model's law,
+# A = A_lim / sqrt(1 + e^(-2 (t - tx) / tau)); its discharge gives the full rate I_clamp / C_h
+# and the width of the turn-on (10 and 90 % of the full rate). det2 (S2, 1000-1800 ns) has h2
+# held at vrst and the tank at its limit: I_clamp.
 set tx 450e-9
 proc env_at {t} {
     global alim tx tau1
@@ -408,10 +464,9 @@ puts $d "* model: srr_dets, the envelope drive at $::env(SIGNOFF_CORNER)
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
 Vdd VDD 0 {vdd}
-Iref VDD nb 10u
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-Vrst vr 0 $vrst
-Rrst vr vrst 300
+Iib VDD ibias dc 10u
+Ven en 0 {vdd}
+Xb VDD 0 ibias en nb nbc vrst vbia vcmn srr_bias
 Vh2 h2 0 $vrst
 Btp tp 0 V = $tank_cm + 0.5*(time < 950e-9 ? [expr {$alim * 1e-3}]/sqrt(1 + exp(-2*(time - $tx)/[expr {$tau1 * 1e-9}])) : [expr {$alim * 1e-3}])*sin(2*$pi*$f1*time)
 Btn tn 0 V = [expr {2 * $tank_cm}] - v(tp)
@@ -419,7 +474,7 @@ Vrs rst 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
 Ve1 en1 0 pwl(0 0 100n 0 100.1n {vdd} 900n {vdd} 900.1n 0)
 Ve2 en2 0 pwl(0 0 1000n 0 1000.1n {vdd} 1800n {vdd} 1800.1n 0)
 Vx2 x2 0 0
-Xd VDD 0 tp tn en1 en2 rst x2 h1 h2 vrst nb srr_dets
+Xd VDD 0 tp tn en1 en2 rst x2 h1 h2 vrst nbc srr_dets
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
@@ -478,6 +533,20 @@ puts [format "det_ch_pf = %.4f" [expr {$ch * 1e12}]]
 puts [format "det_on_mv = %.2f" [expr {$a50 * 1e3}]]
 puts [format "det_on10_mv = %.2f" [expr {$a10 * 1e3}]]
 puts [format "det_on90_mv = %.2f" [expr {$a90 * 1e3}]]
+# each detector's turn-on in its own kicked sample (frame 2): the envelope at the step-equivalent
+# time that the full rate gives for its held value
+set dons {}
+foreach {a b} {100e-9 900e-9 1000e-9 1800e-9} col {1 2} ev $envs {
+    set hs0 [fh_at [expr {$t2 + $a - 5e-9}] $col]
+    set hs1 [fh_at [expr {$t2 + $b - 1e-9}] $col]
+    set teq [expr {$t2 + $b - 1e-9 - ($hs0 - $hs1) / $rate_full}]
+    if {$teq <= $t2 + $a + 50e-9} { fail "frames: detector $col turns on at its sample's start" }
+    lappend dons [expr {[env_of $ev $teq] * 1e3}]
+}
+unset fh envs
+lassign $dons det1_on det2_on
+puts [format "det1_on_mv = %.2f" $det1_on]
+puts [format "det2_on_mv = %.2f" $det2_on]
 
 # ---- 5. the comparator's offset ------------------------------------------------------------
 set f [open benches/cmp.sp]
@@ -502,7 +571,7 @@ puts "cmp_offset_mv = $vos"
 set par [file join $dir model.par]
 set f [open $par w]
 puts $f "# model figures at $::env(SIGNOFF_CORNER) (benches/model.tcl)"
-foreach {k v} [list f1_code $f1_code f2_code $f2_code f1_res_mhz $fres1 f2_res_mhz $fres2 \
+foreach {k v} [list f1_code $f1_code f2_code $f2_code f1_res_mhz $ftr1 f2_res_mhz $ftr2 \
                    tau1_ns $tau1 tau2_ns $tau2 tau1_x2_ns [need $acx tau_f1_ns] \
                    tau2_x2_ns [need $acx tau_f2_ns] tail_code $tail_code tail_code_x2 $tail_code_x2 \
                    dsig_code_per_ns $dsig dsig_code_x2_per_ns $dsig_x2 \
@@ -510,24 +579,41 @@ foreach {k v} [list f1_code $f1_code f2_code $f2_code f1_res_mhz $fres1 f2_res_m
                    hin1 $hin1 hin2 $hin2 hin_quench $hq decay_db $decay_db tau_tank_ns $tau_tank \
                    amp1_mv [expr {1e3 * [lindex $lims 0]}] amp2_mv [expr {1e3 * [lindex $lims 1]}] \
                    en1_nv $en1 en2_nv $en2 \
-                   det_on_mv [expr {$a50 * 1e3}] det_on10_mv [expr {$a10 * 1e3}] \
+                   det1_on_mv $det1_on det2_on_mv $det2_on det_on10_mv [expr {$a10 * 1e3}] \
                    det_on90_mv [expr {$a90 * 1e3}] \
                    det_iclamp_ua [expr {$icl * 1e6}] det_ch_pf [expr {$ch * 1e12}] vrst_v $vrst \
                    cmp_offset_mv $vos cmp_tdec_ns $tdec] {
     puts $f "$k = $v"
 }
 close $f
+# The transistors' runs (20 ps steps, trapezoidal) put an LC tank low by about 1 MHz: trap maps
+# a resonance f to atan(pi f h) / (pi h); an LC alone gives 909.68 MHz at 20 ps against 910.67
+# (10 ps: 910.43, 5 ps: 910.61). held_error_pct compares with them, so the model takes the
+# kicked frame's tuning there; the records and sens_dbm take it less the integration's shift.
+set trap_h 20e-12
+set fphys1 [expr {tan($pi * $ftr1 * 1e6 * $trap_h) / ($pi * $trap_h) / 1e6}]
+set fphys2 [expr {tan($pi * $ftr2 * 1e6 * $trap_h) / ($pi * $trap_h) / 1e6}]
+puts [format "fphys1_mhz = %.3f" $fphys1]
+puts [format "fphys2_mhz = %.3f" $fphys2]
+set f [open $par]
+set ptext [read $f]
+close $f
+set parp [file join $dir model_phys.par]
+set f [open $parp w]
+puts -nonewline $f [regsub -line {^f2_res_mhz = .*$} [regsub -line {^f1_res_mhz = .*$} $ptext \
+    "f1_res_mhz = $fphys1"] "f2_res_mhz = $fphys2"]
+close $f
 set vvp [file join $dir model.vvp]
 if {[catch {exec iverilog -g2012 -o $vvp model/srr_model.sv rtl/srr_seq.sv model/srr_model_tb.sv 2>@1} out]} {
     fail "iverilog: $out"
 }
 # runs the model; its output. Codes of the rate, the parameters of this run.
-proc model_run {args} {
-    global vvp par f1_code f2_code tail_code f1_code_x2 f2_code_x2 tail_code_x2
+proc model_run {p args} {
+    global vvp f1_code f2_code tail_code f1_code_x2 f2_code_x2 tail_code_x2
     set x2 [expr {"+rate=1" in $args}]
     set codes [expr {$x2 ? "+f1_code=$f1_code_x2 +f2_code=$f2_code_x2 +tail_code=$tail_code_x2" \
                          : "+f1_code=$f1_code +f2_code=$f2_code +tail_code=$tail_code"}]
-    if {[catch {exec vvp -n $vvp +model_par=$par {*}$codes {*}$args 2>@1} out]} {
+    if {[catch {exec vvp -n $vvp +model_par=$p {*}$codes {*}$args 2>@1} out]} {
         fail "vvp $args: $out"
     }
     if {[string match "*ERROR*" $out] || ![regexp {errors = (\d+)} $out -> e]} {
@@ -541,8 +627,9 @@ proc errors_of {out} {
     return [list $e $n]
 }
 
-# the same two frames as the transistors: -60 dBm at f1, then at f2, without noise
-set out [model_run +pattern=01 +bits=1 +held=2 +noise=0 +dbm=-60]
+# the same two frames as the transistors: -60 dBm at f1, then at f2, without noise (the
+# transistors' transient has none), steps of at most 1 ns
+set out [model_run $par +pattern=01 +bits=1 +held=2 +noise=0 +dbm=-60 +model_dt_max=1]
 set mh {}
 foreach line [split $out \n] {
     if {[regexp {^held_mv (\d+) (\d+) (\S+)} $line -> k b v]} { lappend mh $v }
@@ -556,7 +643,7 @@ foreach m $mh t [list $tr0 $tr1] b {0 1} {
 # long records with noise, fixed seeds
 foreach rate {500 250} {
     set t0 [clock milliseconds]
-    lassign [errors_of [model_run +rate=[expr {$rate == 250}] +bits=10000 +dbm=-60 +seed=7 +bseed=11]] e n
+    lassign [errors_of [model_run $parp +rate=[expr {$rate == 250}] +bits=10000 +dbm=-60 +seed=7 +bseed=11]] e n
     puts "record_${rate}k_bits = $n"
     puts "record_${rate}k_errors = $e"
     puts [format "model: the %s kb/s record ran in %.0f s" $rate [expr {([clock milliseconds] - $t0) / 1000.0}]]
@@ -567,7 +654,8 @@ foreach rate {500 250} {
 # steps with 2,000 bits over that last 5 dB; a least-squares line of log10(rate) over power
 # through the points with at least 2 errors, solved for 1e-3
 proc ber {p n} {
-    lassign [errors_of [model_run +rate=1 +bits=$n +dbm=$p +seed=3 +bseed=5]] e bits
+    global parp
+    lassign [errors_of [model_run $parp +rate=1 +bits=$n +dbm=$p +seed=3 +bseed=5]] e bits
     puts [format "model: %.1f dBm, %d bits, %d errors" $p $bits $e]
     return [list $e $bits]
 }

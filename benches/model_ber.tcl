@@ -1,6 +1,7 @@
 # model_ber.tcl: the model's long records and bit error rate curve (outside CI)
 #   tclsh benches/model_ber.tcl ber|record RATE_KBPS PAR OUTDIR
-# PAR: the model.par of a model bench run (its figures and trim codes at one corner).
+# PAR: the model_phys.par of a model bench run (its figures and trim codes at one corner, the
+# tank tuned as the circuit, without the transient integration's shift).
 # ber: 10,000 bits at each input power of the rate's list -> OUTDIR/ber_RATE.dat
 # record: 100,000 bits at -60 dBm -> OUTDIR/record_RATE.dat
 # Lines "rate_kbps pin_dbm bits errors ber" (a # header); noise from .noise, fixed seeds.

@@ -3,7 +3,8 @@
 // section 5.3.1 (the parallel RLC with -gm, eq. 5.1 to 5.12) and section 5.3.2 (the BFSK
 // time-to-oscillate comparison). Block figures from +model_par=FILE ("name = value" lines,
 // written by the model bench, benches/model.tcl); the defaults are the tt figures of the model
-// bench at tt on 7cd2a1e (run build/runs/model_tt).
+// bench's run model_tt (its model_phys.par: the tank tuned as the circuit, without the 20 ps
+// transient's shift). Noise: +noise=0 turns it off; +seed=N (default 1).
 
 `timescale 1ns / 1ps
 
@@ -93,29 +94,29 @@ module srr_model_tank (
   int  seed, noise;
 
   initial begin
-    code1    = par("f1_code", 28);
-    code2    = par("f2_code", 16);
-    fres1    = par("f1_res_mhz", 911.0);
-    fres2    = par("f2_res_mhz", 919.0);
-    tau1     = par("tau1_ns", 101.4);
-    tau2     = par("tau2_ns", 102.0);
-    tau1x    = par("tau1_x2_ns", 200.0);
-    tau2x    = par("tau2_x2_ns", 200.0);
+    code1    = par("f1_code", 37);
+    code2    = par("f2_code", 28);
+    fres1    = par("f1_res_mhz", 910.624);
+    fres2    = par("f2_res_mhz", 918.187);
+    tau1     = par("tau1_ns", 98.4768);
+    tau2     = par("tau2_ns", 102.327);
+    tau1x    = par("tau1_x2_ns", 187.009);
+    tau2x    = par("tau2_x2_ns", 185.31);
     tc0      = par("tail_code", 28);
     tc0x     = par("tail_code_x2", 28);
-    dsig     = par("dsig_code_per_ns", 0.0006);
-    dsigx    = par("dsig_code_x2_per_ns", 0.0006);
-    tac1     = par("tau1_ac_ns", 98.0);
-    tac2     = par("tau2_ac_ns", 98.0);
-    hin1     = par("hin1", 50.0);
-    hin2     = par("hin2", 50.0);
-    hq       = par("hin_quench", 0.05);
-    decay_db = par("decay_db", 150.0);
-    alim1    = par("amp1_mv", 400.0) * 1e-3;
-    alim2    = par("amp2_mv", 400.0) * 1e-3;
-    tau_tank = par("tau_tank_ns", 6.96);
-    en1      = par("en1_nv", 5.0) * 1e-9;
-    en2      = par("en2_nv", 5.0) * 1e-9;
+    dsig     = par("dsig_code_per_ns", 0.000780515);
+    dsigx    = par("dsig_code_x2_per_ns", 0.000819146);
+    tac1     = par("tau1_ac_ns", 98.2388);
+    tac2     = par("tau2_ac_ns", 101.079);
+    hin1     = par("hin1", 41.3951);
+    hin2     = par("hin2", 41.372);
+    hq       = par("hin_quench", 0.00221158);
+    decay_db = par("decay_db", 150.58);
+    alim1    = par("amp1_mv", 407.156) * 1e-3;
+    alim2    = par("amp2_mv", 393.299) * 1e-3;
+    tau_tank = par("tau_tank_ns", 8.40153);
+    en1      = par("en1_nv", 3.9296) * 1e-9;
+    en2      = par("en2_nv", 3.94932) * 1e-9;
     dt_min   = 0.5;
     dt_max   = 20.0;
     if ($value$plusargs("model_dt_max=%f", dt_max)) ;
@@ -232,14 +233,14 @@ endmodule
 // ------------------------------------------------------------------------------------------
 // Detector: the LVT pair's rectified current grows as A^2 (square law); once it passes the dead
 // zone (about 6 I_q, which so never reaches h) the steering pair takes the clamp current from h.
-// The turn-on is the det bench's envelope drive at the corner: the envelope at which the
-// discharge reaches 10, 50 (step-equivalent) and 90 % of its full rate, with the d node's lag
-// in it.
+// Each detector turns on at its own A_on, the envelope at its step-equivalent turn-on in its
+// own sample of the kicked frame (det1 in S1, det2 in S2, the d node's lag in it); the width of
+// the turn-on and the full rate are the det bench's envelope drive (10 and 90 % of the rate).
 //   s         = clip(1/2 + 0.8 (A^2 - A_on^2) / (A_90^2 - A_10^2))
 //   C_h dh/dt = -I_clamp s     (C_h doubled with x2; the clamp source leaves saturation below
 //                               h_sat)
 // rst puts h at vrst; with en low h holds.
-module srr_model_det (
+module srr_model_det #(parameter string ON = "det1_on_mv") (
   input  logic en, rst, x2,
   input  real  env,
   output real  h
@@ -247,12 +248,12 @@ module srr_model_det (
   import srr_model_pkg::*;
   real a_on, a_10, a_90, icl, ch, vrst, hsat;
   initial begin
-    a_on = par("det_on_mv", 345.0) * 1e-3;
-    a_10 = par("det_on10_mv", 340.0) * 1e-3;
-    a_90 = par("det_on90_mv", 350.0) * 1e-3;
-    icl  = par("det_iclamp_ua", 1.0) * 1e-6;
-    ch   = par("det_ch_pf", 2.9) * 1e-12;
-    vrst = par("vrst_v", 0.67);
+    a_on = par(ON, ON == "det1_on_mv" ? 347.18 : 342.43) * 1e-3;
+    a_10 = par("det_on10_mv", 338.849) * 1e-3;
+    a_90 = par("det_on90_mv", 350.708) * 1e-3;
+    icl  = par("det_iclamp_ua", 1.29029) * 1e-6;
+    ch   = par("det_ch_pf", 3.00113) * 1e-12;
+    vrst = par("vrst_v", 0.670947);
     hsat = 0.30;
     h    = vrst;
   end
@@ -282,8 +283,8 @@ module srr_model_cmp (
   import srr_model_pkg::*;
   real vos, tdec;
   initial begin
-    vos  = par("cmp_offset_mv", 0.0) * 1e-3;
-    tdec = par("cmp_tdec_ns", 2.0);
+    vos  = par("cmp_offset_mv", -0.0195312) * 1e-3;
+    tdec = par("cmp_tdec_ns", 0.8635);
     out  = 1'b0;
   end
   always @(posedge cmp_lat) if (cmp_en) #(tdec) out = (inp - inn > vos);
@@ -301,7 +302,7 @@ module srr_model (
 );
   real env, h1, h2;
   srr_model_tank tank (.quench, .tail_en, .s2, .x2, .tc, .bank, .rf_dbm, .rf_mhz, .env);
-  srr_model_det  det1 (.en(det1_en), .rst(det_rst), .x2, .env, .h(h1));
-  srr_model_det  det2 (.en(det2_en), .rst(det_rst), .x2, .env, .h(h2));
+  srr_model_det #("det1_on_mv") det1 (.en(det1_en), .rst(det_rst), .x2, .env, .h(h1));
+  srr_model_det #("det2_on_mv") det2 (.en(det2_en), .rst(det_rst), .x2, .env, .h(h2));
   srr_model_cmp  cmp  (.cmp_en, .cmp_lat, .inp(h1), .inn(h2), .out(cmp_out));
 endmodule

@@ -1,10 +1,6 @@
-// srr_model_tb: srr_seq driving the real-number model, one tone a frame (Icarus)
-//   +bits=N       frames after the first (which gives no valid), default 2
-//   +rate=0|1     500 or 250 kb/s;  +dbm=X  available power, dBm
-//   +f1_code= +f2_code= +tail_code=   the trim's codes
-//   +pattern=01   frame k carries bit k mod 2 (0 first); else random bits from +bseed=N
-//   +held=K       prints the held difference of the first K frames
-// Prints "bits = N" and "errors = N": wrong data, a missing or an extra valid.
+// srr_model_tb: srr_seq driving the real-number model, one tone a frame (Icarus); plusargs
+// bits, rate, dbm, f1_code, f2_code, tail_code (default tt at 500 kb/s), pattern=01 or random
+// bits from bseed, held=K (held differences of the first K frames). Prints bits and errors.
 
 `timescale 1ns / 1ps
 
@@ -43,8 +39,8 @@ module srr_model_tb;
     bseed = 1;    r = $value$plusargs("bseed=%d", bseed);
     rf_dbm = -60; r = $value$plusargs("dbm=%f", rf_dbm);
     code = 0;     r = $value$plusargs("rate=%d", code);  rate = code[0];
-    code = 28;    r = $value$plusargs("f1_code=%d", code); f1_code = code[6:0];
-    code = 16;    r = $value$plusargs("f2_code=%d", code); f2_code = code[6:0];
+    code = 37;    r = $value$plusargs("f1_code=%d", code); f1_code = code[6:0];
+    code = 28;    r = $value$plusargs("f2_code=%d", code); f2_code = code[6:0];
     code = 28;    r = $value$plusargs("tail_code=%d", code); tail_code = code[5:0];
     pattern = "";  r = $value$plusargs("pattern=%s", pattern);
     alt = (pattern == "01");

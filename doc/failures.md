@@ -318,3 +318,21 @@ named here are in the datasheet's run table or in the README's results.
   which also charges the clamp gate 25 % faster: frame 0 held +68.4 mV and the 1 after it
   27.8 mV, errors 0 (rx250 at tt, own run of 4d2c526). Fix: (3), landed with the entry
   above.
+
+## Real-number model
+
+- **Model tuned by the AC resonance.** The model's held difference missed the transistors' by
+  17 % (bit 0) and 6 % (bit 1) at tt, its envelope 20 to 40 ns off in the off-tune samples.
+  Cause: the transient runs (20 ps, trapezoidal) put the tank about 1 MHz low (an LC alone:
+  909.68 MHz at 20 ps against 910.67), and the kicked frame oscillates 1.4 MHz below the AC
+  resonance. Fix: the model takes the kicked frame's tuning for the comparison, and that less
+  the integration's shift for the records and sens_dbm (doc/model.md).
+- **Detector bias stand-in.** With srr_dets fed by 10 uA into a diode (as the det bench), the
+  model's discharge rate was 0.345 mV/ns against 0.430 in the receiver at tt. Cause: srr_bias
+  gives the detectors 25 % more current through nbc. Fix: the model bench feeds srr_dets from
+  srr_bias.
+- **Detector turn-on from the stand-in alone.** One turn-on for both detectors (343 mV, the
+  envelope drive) left bit 1 26 % off at tt. Cause: in the receiver det2 turns on lower than
+  det1 (342 against 347 mV in the kicked frame, 6 to 9 mV lower again with a tone on), close
+  to the tank's limit where the envelope grows slowly. Fix: each detector's turn-on from its
+  own kicked sample; the tone's share is left out (bit 1: 19.4 % at tt, model bench).

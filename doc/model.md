@@ -1,0 +1,56 @@
+# Real-number model
+
+model/srr_model.sv is shrsr9's analog part in real-number SystemVerilog, on srr_seq's ports:
+srr_seq drives it in Icarus as it drives the transistors. One module a block: the tank's
+envelope, two detectors and the comparator. The equations follow Ayers, "Ultra-Low Power
+Receivers for Wireless Sensor Networks", section 5.3.1 (the parallel RLC with -gm and its
+driven and natural responses) and section 5.3.2 (the BFSK time-to-oscillate comparison).
+
+- **Tank** (complex envelope in the tone's frame):
+  da/dt = (sigma (1 - |a|^2/A_lim^2) - j (w_rf - w0)) a + K (V_src + n).
+  sigma = 1/tau(f0) in a sample (kicked transient, plus the trim's AC slope per tail code),
+  -decay_db ln10 / 20 / 100 ns in the quench, -1/tau_tank with the tail off. K = |H(f0)| /
+  tau_ac from the AC gain source-to-tank, so a tone 8 MHz off starts as much weaker as the
+  transistors' tank makes it (reject_db). n: the tank's noise referred to the source, from
+  .noise. Each step is integrated exactly with the coefficients of its start, the limit by the
+  closed form of the undriven equation; steps of 5 % of the growth, at most 20 ns (1 ns for
+  the comparison with the transistors: 0.4 % from 0.5 ns steps at tt).
+- **Detectors**: s = clip(1/2 + 0.8 (A^2 - A_on^2)/(A_90^2 - A_10^2)), C_h dh/dt = -I_clamp s
+  (C_h doubled with x2). Each detector's A_on is the envelope at its step-equivalent turn-on in
+  its own sample of the kicked frame; the width and I_clamp / C_h come from the envelope drive
+  of srr_dets fed by srr_bias.
+- **Comparator**: out = (h1 - h2 > V_os) at cmp_lat, V_os from benches/cmp.sp at the corner.
+
+Figures come from the model bench (benches/model.tcl, `signoff sim signoff/shrsr9.toml model
+--corner C`), all at the corner and none taken from the two tone frames it is compared on:
+the trims at 500 and 250 kb/s, AC and .noise at the trimmed samples (KLU off), a PWL run of
+srr_front from the operating point (frame 0 the -60 dBm tone at f1, frame 1 at f2, frame 2 no
+tone and a kick at each sample), the detectors' envelope drive and the comparator. The
+defaults in the model are the tt figures of run model_tt.
+
+## Findings
+
+- The receiver's transient runs (20 ps steps, trapezoidal) put the tank about 1 MHz low: an LC
+  alone rings at 909.68 MHz at 20 ps against 910.67 MHz (910.43 at 10 ps, 910.61 at 5 ps),
+  and the kicked frame oscillates at 909.63 / 917.17 MHz against the AC resonances 911.02 /
+  918.64 MHz at tt. With the AC tuning the model missed the transistors' held difference by
+  17 and 6 %, with the envelope's times 20 to 40 ns off; with the kicked frame's tuning the
+  envelope's times agree within 7 ns. held_error_pct uses the transient's tuning; the records
+  and sens_dbm use it less the integration's shift (model_phys.par).
+- The detectors turn on at about 85 % of the tank's limit (345 mV of 407 mV at tt), where the
+  envelope grows slowly: a few mV of turn-on move the held difference by several mV. In the
+  tone frames det2 turns on 6 to 9 mV lower than in the kicked frame, which the model leaves
+  out; that is most of bit 1's error at tt.
+- The stand-in bias of the det bench (10 uA into a diode) gives 25 % less I_clamp than
+  srr_bias's nbc: 0.345 against 0.430 mV/ns in the receiver at tt. The model bench feeds
+  srr_dets from srr_bias.
+
+## Results
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| held_error_pct bit 0 / bit 1 | | | | model bench |
+| transistors' held difference, mV | | | | model bench |
+| model's held difference, mV | | | | model bench |
+| record errors, 10,000 bits at 500 / 250 kb/s | | | | model bench |
+| sens_dbm (estimate) | | | | model bench |
