@@ -574,6 +574,7 @@ puts $f "# model figures at $::env(SIGNOFF_CORNER) (benches/model.tcl)"
 foreach {k v} [list f1_code $f1_code f2_code $f2_code f1_res_mhz $ftr1 f2_res_mhz $ftr2 \
                    tau1_ns $tau1 tau2_ns $tau2 tau1_x2_ns [need $acx tau_f1_ns] \
                    tau2_x2_ns [need $acx tau_f2_ns] tail_code $tail_code tail_code_x2 $tail_code_x2 \
+                   f1_code_x2 $f1_code_x2 f2_code_x2 $f2_code_x2 \
                    dsig_code_per_ns $dsig dsig_code_x2_per_ns $dsig_x2 \
                    tau1_ac_ns [need $ac tau_f1_ns] tau2_ac_ns [need $ac tau_f2_ns] \
                    hin1 $hin1 hin2 $hin2 hin_quench $hq decay_db $decay_db tau_tank_ns $tau_tank \
