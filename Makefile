@@ -38,7 +38,7 @@ mismatch: logic layout extract
 	signoff sim signoff/mismatch.toml rx500 --corner tt --samples 5 -j 5 --out build/mismatch
 
 # outside CI: the model bench at tt into build/runs/model_tt, then from its figures the model's
-# bit error rate curve (build/model/ber.dat, 10,000 bits a point) and its 100,000-bit records
+# bit error rate curve (build/model/ber.dat, 10,000 bits a point) and its 50,000-bit records
 # at -60 dBm (build/model/record_*.dat); run the last two with -j2
 MODEL_PAR ?= build/runs/model_tt/spec/model/tt/model_phys.par
 model-run: logic layout extract

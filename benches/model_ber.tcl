@@ -3,7 +3,7 @@
 # PAR: the model_phys.par of a model bench run (its figures and trim codes at one corner, the
 # tank tuned as the circuit, without the transient integration's shift).
 # ber: 10,000 bits at each input power of the rate's list -> OUTDIR/ber_RATE.dat
-# record: 100,000 bits at -60 dBm -> OUTDIR/record_RATE.dat
+# record: 50,000 bits at -60 dBm -> OUTDIR/record_RATE.dat
 # Lines "rate_kbps pin_dbm bits errors ber" (a # header); noise from .noise, fixed seeds.
 
 lassign $argv mode rate par out
@@ -50,7 +50,7 @@ if {$mode eq "ber"} {
     set n 10000
     set powers [expr {$rate == 250 ? {-76 -78 -80 -82 -84 -86 -88 -90} : {-72 -74 -76 -78 -80 -82 -84 -86}}]
 } else {
-    set n 100000
+    set n 50000
     set powers {-60}
 }
 set f [open [file join $out ${mode}_$rate.dat] w]

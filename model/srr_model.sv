@@ -66,7 +66,9 @@ endpackage
 // Tank envelope, complex, in the frame of the tone (v = Re{a exp(j w_rf t)}):
 //   da/dt = (sigma (1 - |a|^2 / A_lim^2) - j (w_rf - w0)) a + K (V_src + n)
 //   (the limit as a cubic -gm gives it, A_lim from the kicked frame at f1 and f2)
-//   sigma = 1/tau(f0) while sampling, -1/tau_q in the quench, -1/tau_tank with the tail off
+//   sigma = 1/tau(f0) while sampling, -1/tau_q in the quench, -1/tau_tank with the tail off;
+//   the S2 step is inside tau at f2 (the trim pairs s2 with f2_code), and the tail code moves
+//   1/tau by the trim's AC slope
 //   K = |H(f0)| / tau_ac: the AC gain from the source to the tank over the AC tau, so that
 //   the steady drive K V / |sigma - j dw| is the AC response: the 8 MHz spacing is filtered by
 //   the tank as in the transistors. n: the tank's noise referred to the source (.noise).
@@ -108,15 +110,15 @@ module srr_model_tank (
     dsigx    = par("dsig_code_x2_per_ns", 0.000819146);
     tac1     = par("tau1_ac_ns", 98.2388);
     tac2     = par("tau2_ac_ns", 101.079);
-    hin1     = par("hin1", 41.3951);
-    hin2     = par("hin2", 41.372);
-    hq       = par("hin_quench", 0.00221158);
+    hin1     = par("hin1", 41.3507);
+    hin2     = par("hin2", 42.8549);
+    hq       = par("hin_quench", 0.00221163);
     decay_db = par("decay_db", 150.58);
     alim1    = par("amp1_mv", 407.156) * 1e-3;
     alim2    = par("amp2_mv", 393.299) * 1e-3;
     tau_tank = par("tau_tank_ns", 8.40153);
-    en1      = par("en1_nv", 3.9296) * 1e-9;
-    en2      = par("en2_nv", 3.94932) * 1e-9;
+    en1      = par("en1_nv", 3.92972) * 1e-9;
+    en2      = par("en2_nv", 3.94762) * 1e-9;
     dt_min   = 0.5;
     dt_max   = 20.0;
     if ($value$plusargs("model_dt_max=%f", dt_max)) ;
@@ -232,7 +234,7 @@ endmodule
 
 // ------------------------------------------------------------------------------------------
 // Detector: the LVT pair's rectified current grows as A^2 (square law); once it passes the dead
-// zone (about 6 I_q, which so never reaches h) the steering pair takes the clamp current from h.
+// zone (about 6 I_q, so I_q never reaches h) the steering pair takes the clamp current from h.
 // Each detector turns on at its own A_on, the envelope at its step-equivalent turn-on in its
 // own sample of the kicked frame (det1 in S1, det2 in S2, the d node's lag in it); the width of
 // the turn-on and the full rate are the det bench's envelope drive (10 and 90 % of the rate).

@@ -140,6 +140,8 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make extract     # the bank's reduced extraction for the receiver's benches
     make crossings   # outside CI: short benches at the crossings of the specified ranges, tank metal
     make mismatch    # outside CI: rx500 at tt with 5 fixed mismatch seeds
+    make model-run   # outside CI: the model bench at tt (build/runs/model_tt), doc/model.md
+    make -j2 model-ber model-records   # outside CI: the model's BER curve and 50,000-bit records
 
 Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-tb`,
 `make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/).
