@@ -322,7 +322,8 @@ named here are in the datasheet's run table or in the README's results.
 ## Real-number model
 
 - **Model tuned by the AC resonance.** The model's held difference missed the transistors' by
-  17 % (bit 0) and 6 % (bit 1) at tt, its envelope 20 to 40 ns off in the off-tune samples.
+  17 % (bit 0) and 6 % (bit 1) at tt (by hand on an early run's figures), its envelope 20 to
+  40 ns off in the off-tune samples.
   Cause: the transient runs (20 ps, trapezoidal) put the tank about 1 MHz low (an LC alone:
   909.68 MHz at 20 ps against 910.67), and the kicked frame oscillates 1.4 MHz below the AC
   resonance. Fix: the model takes the kicked frame's tuning for the comparison, and that less
@@ -331,8 +332,16 @@ named here are in the datasheet's run table or in the README's results.
   model's discharge rate was 0.345 mV/ns against 0.430 in the receiver at tt. Cause: srr_bias
   gives the detectors 25 % more current through nbc. Fix: the model bench feeds srr_dets from
   srr_bias.
-- **Detector turn-on from the stand-in alone.** One turn-on for both detectors (343 mV, the
-  envelope drive) left bit 1 26 % off at tt. Cause: in the receiver det2 turns on lower than
+- **Detector turn-on from the stand-in alone.** One turn-on for both detectors (350 mV, near
+  the envelope drive's) left bit 1 28 % off at tt (the model by hand on a tt run's figures). Cause: in the receiver det2 turns on lower than
   det1 (342 against 347 mV in the kicked frame, 6 to 9 mV lower again with a tone on), close
   to the tank's limit where the envelope grows slowly. Fix: each detector's turn-on from its
-  own kicked sample; the tone's share is left out (bit 1: 19.4 % at tt, model bench).
+  own kicked sample; the tone's share is left out (bit 1: 16.7 % at tt, model bench of
+  60f7664).
+- **Bit 1 at ff_hot (open).** held_error_pct 143.5 %: the model's held difference -20.5 mV
+  against the transistors' 47.1 mV. Cause: det2 turns on at 388 mV of the f2 sample's 396 mV
+  limit (kicked frame), where the envelope creeps; in the f2 tone frame the transistors' det2
+  turns on at 373 mV, and the model's 150 ns later. Attempts: (1) the tank's tuning moving with
+  amplitude (kicked frame, +0.2 MHz at the limit): bit 1 -36.7 mV; (2) a d-node charge model
+  calibrated by the envelope drive and a slow amplitude ramp (by hand): 27.8 mV at ff_hot, but
+  no consistent calibration at tt. Not fixed; model_agreement stays pending.

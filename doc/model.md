@@ -33,24 +33,47 @@ defaults in the model are the tt figures of run model_tt.
 - The receiver's transient runs (20 ps steps, trapezoidal) put the tank about 1 MHz low: an LC
   alone rings at 909.68 MHz at 20 ps against 910.67 MHz (910.43 at 10 ps, 910.61 at 5 ps),
   and the kicked frame oscillates at 909.63 / 917.17 MHz against the AC resonances 911.02 /
-  918.64 MHz at tt. With the AC tuning the model missed the transistors' held difference by
-  17 and 6 %, with the envelope's times 20 to 40 ns off; with the kicked frame's tuning the
-  envelope's times agree within 7 ns. held_error_pct uses the transient's tuning; the records
-  and sens_dbm use it less the integration's shift (model_phys.par).
+  918.64 MHz at tt. With the AC tuning the model (by hand on an early run's figures) missed
+  the transistors' held difference by 17 and 6 %, the envelope's times 20 to 40 ns off; with
+  the kicked frame's tuning they agree within 7 ns. held_error_pct uses the transient's
+  tuning; the records and sens_dbm use it less the integration's shift (model_phys.par). With
+  that tuning the model holds 74.7 / 66.3 mV at tt against 59.5 / 41.5 mV: the 20 ps receiver
+  runs (rx500's held_difference too) understate the held difference of the circuit.
 - The detectors turn on at about 85 % of the tank's limit (345 mV of 407 mV at tt), where the
   envelope grows slowly: a few mV of turn-on move the held difference by several mV. In the
-  tone frames det2 turns on 6 to 9 mV lower than in the kicked frame, which the model leaves
-  out; that is most of bit 1's error at tt.
+  tone frames det2 turns on 6 to 9 mV lower than in the kicked frame (15 mV at ff_hot), which
+  the model leaves out; that is most of bit 1's error at tt and its failure at ff_hot.
 - The stand-in bias of the det bench (10 uA into a diode) gives 25 % less I_clamp than
   srr_bias's nbc: 0.345 against 0.430 mV/ns in the receiver at tt. The model bench feeds
   srr_dets from srr_bias.
 
 ## Results
 
-| figure | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| held_error_pct bit 0 / bit 1 | | | | model bench |
-| transistors' held difference, mV | | | | model bench |
-| model's held difference, mV | | | | model bench |
-| record errors, 10,000 bits at 500 / 250 kb/s | | | | model bench |
-| sens_dbm (estimate) | | | | model bench |
+Model bench of 60f7664, one corner at a time (`signoff sim signoff/shrsr9.toml model --corner C
+--out build/runs/model_C`, 2026-12-21, about 21 to 22 minutes a corner on a loaded machine, the
+transistor run 14 to 16 of them):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held_error_pct bit 0 / bit 1 (model_agreement, <= 20 %) | 1.80 / 16.66 | 0.74 / 3.63 | 5.68 / 143.51 |
+| transistors' held difference, mV | 60.61 / 49.84 | 45.27 / 57.71 | 91.94 / 47.11 |
+| model's held difference, mV | 59.52 / 41.53 | 44.93 / 55.62 | 97.17 / -20.50 |
+| limit amp_mv f1 / f2 (kicked frame) | 407.2 / 393.3 | 311.2 / 307.1 | 419.0 / 396.1 |
+| det1_on_mv / det2_on_mv (kicked frame) | 347.2 / 342.4 | 263.5 / 262.5 | 399.9 / 387.6 |
+| record errors, 10,000 bits at 500 / 250 kb/s, -60 dBm | 0 / 0 | 0 / 0 | 0 / 0 |
+| sens_dbm at 250 kb/s (an estimate; stretch <= -80) | -84.4 | -84.3 | -77.3 |
+
+At ff_hot det2 turns on at 98 % of the f2 sample's limit, where the envelope creeps: in the
+f2 tone frame the transistors' det2 turns on at 373 mV, 15 mV below its kicked-frame value,
+and the model's 388 mV comes 150 ns later, so bit 1 fails. A d-node charge model calibrated
+with a slow amplitude ramp (det deck by hand at ff_hot and tt) moved bit 1 at ff_hot to 27.8
+mV but gave no consistent calibration at tt; it is not in the model.
+
+The fault tests/faults/dets_spare_on.patch (both spare hold caps on at 500 kb/s), applied by
+hand to a copy of the working tree just before 7ca04b6 (the drive still taken at 911 and 919 MHz,
+not at the resonances) and run at tt: the transistors' held difference
+30.43 / 25.02 mV, the model's 7.39 / 57.61 mV, held_error_pct 75.71 / 130.26: model_agreement
+fails at tt.
+
+make model-ber and make model-records from run model_tt's model_phys.par (build/model/, 10,000
+bits a point, 50,000-bit records at -60 dBm):
