@@ -76,4 +76,20 @@ not at the resonances) and run at tt: the transistors' held difference
 fails at tt.
 
 make model-ber and make model-records from run model_tt's model_phys.par (build/model/, 10,000
-bits a point, 50,000-bit records at -60 dBm):
+bits a point, 50,000-bit records at -60 dBm, noise seed 3; 2026-12-21): errors 0 of 50,000 at
+500 kb/s and 0 of 50,000 at 250 kb/s. Bit error rate (build/model/ber.dat; a 1e-3 rate near -79.4
+dBm at 500 kb/s and -85.1 dBm at 250 kb/s by the log-linear line between the neighbouring
+points):
+
+| pin_dbm | 500 kb/s | 250 kb/s |
+|---|---|---|
+| -72 | 0 / 10,000 | |
+| -74 | 0 | |
+| -76 | 0 | 0 |
+| -78 | 2.0e-4 | 0 |
+| -80 | 1.9e-3 | 0 |
+| -82 | 8.5e-3 | 0 |
+| -84 | 2.72e-2 | 3.0e-4 |
+| -86 | 7.43e-2 | 2.6e-3 |
+| -88 | | 1.71e-2 |
+| -90 | | 6.33e-2 |
