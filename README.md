@@ -162,6 +162,8 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make -j3 sweep   # outside CI: rx500 at tt from -90 to -20 dBm (table: doc/sweep.md)
     make plot-runs   # outside CI: the bank and tau benches at tt behind the curves
     make plots       # the curves in doc/*.png (gnuplot-nox) from those runs and the model's BER
+    make model-run   # outside CI: the model bench at tt (build/runs/model_tt), doc/model.md
+    make -j2 model-ber model-records   # outside CI: the model's BER curve and 50,000-bit records
 
 Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-tb`,
 `make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/), `make seq` (the seq

@@ -141,13 +141,56 @@ signoff/pending lists (power 0.56 mW, bias 25 uA, and others, each with its figu
 | srr_bias | 2,719 of devices (258 gates, 1,684 MIM, 777 poly), not drawn | 37.4, ibias included |
 | srr_ia | 443 of devices, not drawn | 64.2 |
 | srr_cmp | 425 of devices, not drawn | 30 while enabled, a tenth of the frame |
-| srr_seq | SEQAREA | 7.6 (logic_mw 0.0137) |
+| srr_seq (routed by the stock flow) | 5,787 die (285 cells, 2,746 of cells) | 7.6 (logic_mw 0.0137) |
 | total | | 364 (0.655 mW) |
 
-Areas of drawn cells are CELL.area_um2 of each cell's own `signoff run` (2026-12-21); the
-others are the sums of W L of their devices from the schematic, a floor for their layout.
+Areas of drawn cells are CELL.area_um2 of each cell's own `signoff run` (2026-12-21);
+srr_seq's is the die of the flow bench's routed result (`signoff sim signoff/shrsr9.toml
+flow`, acc2c95); the others are the sums of W L of their devices from the schematic, a floor
+for their layout.
 Currents: the total, the logic and the tail code from CI-A's rx500 at tt; srr_bias, srr_ia
 and the tail from operating-point decks of those blocks at tt (en high, quench low, tail
 node at 0.45 V), 2026-12-21; the comparator's from its bench.
 
-CURVES
+## Curves
+
+All drawn by `make plots` (plots/, gnuplot) from the runs named in each title; the layout
+pictures by `make layout-png`.
+
+![tank envelope and held voltages](rx_envelope.png)
+
+The receiver decoding 1 0 1 at -60 dBm, tt (rx500, make sweep's -60 dBm point). Each sample
+starts from the quenched tank at about 0.2 mV and builds up with tau near 100 ns; the
+on-tune sample (frame 1's first, frame 2's second) crosses the detectors' dead zone earlier,
+so its detector discharges longer.
+
+![tau against tail code](tau_code.png)
+
+The trim's small-signal tau at f1 and f2 against the tail code (tau bench, tt). The trim
+takes the code nearest 100 ns; the S2 step holds the two curves together.
+
+![bank frequency against code](bank_code.png)
+
+Tank frequency over the 128 bank codes (bank bench, tt, extracted bank).
+
+![held difference against input power](held_pin.png)
+
+Held difference against the available input power (make sweep, rx500 at tt, transistors,
+no noise). Inputs from -90 to -30 dBm decode; at -25 and -20 dBm the tank passes the
+detectors' threshold within about 25 ns in both samples, on tune or 8 MHz off, and the
+difference collapses (1 error).
+
+BERPLOT
+
+![srr_osc](srr_osc.png) ![srr_bank](srr_bank.png) ![srr_dets](srr_det.png)
+
+The drawn cells: srr_osc (the cross-coupled pairs in ABBA with dummies, the quench switch
+between them), srr_bank (unit MIM cells, every bit's wiring a copy of the unit's) and
+srr_dets (the two detectors mirrored about their shared bias).
+
+## Input range
+
+Weakest input that decodes in the transistors: -90 dBm (sweep point -90, errors 0, bit 1 at
+27.7 mV, under the 30 mV row); the weakest with both bits >= 30 mV: -80 dBm. These are
+bounds of noiseless benches. With noise, the estimate is the model's sensitivity above.
+Strongest that decodes: -30 dBm (errors 0, bit 0 at 3.2 mV); -25 dBm gives 1 error.
