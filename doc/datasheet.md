@@ -94,7 +94,8 @@ Runs: *CI-A*, `.ci/run` on a clean clone of db57368 (2026-12-21; its receiver be
 finished, its osc bench timed out under the load of other runs); *CI-B*, `.ci/run` on
 2d09bd1 (circuits of bff9736: the same oscillator, bank and detectors, 20 % less detector
 bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the model bench
-(`signoff sim signoff/shrsr9.toml model`).
+(`signoff sim signoff/shrsr9.toml model --corner C`, one corner at a time, on 60f7664,
+2026-12-21).
 
 | parameter | condition | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
@@ -105,7 +106,8 @@ bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the mo
 | held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI-A |
 | held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI-A |
 | input power that decodes | 500 kb/s, tt, no noise in the transistors | -80 | | -30 | dBm | X, sweep |
-| sensitivity, BER 1e-3 | 250 kb/s, tt | | SENS | | dBm | M, model (estimate) |
+| sensitivity, BER 1e-3 | 250 kb/s | -84.3 (ss_cold) | -84.4 | -77.3 (ff_hot) | dBm | M, model (estimate) |
+| model's held difference against the transistors' | bit 0 / bit 1 | | 1.80 / 16.66 | 5.68 / 143.5 (ff_hot) | % | M, model |
 | build-up time constant f1 / f2 | trimmed | 101.1 | 101.4 / 102.0 | 106.1 | ns | X, CI-B |
 | tau(f2) / tau(f1) | trimmed, 500 kb/s | 0.985 | 1.007 | 1.048 | | X, CI-B |
 | tank amplitude, kicked sample | trimmed | 306 | 403 | 416 | mV peak, differential | X, CI-B |
@@ -180,7 +182,14 @@ no noise). Inputs from -90 to -30 dBm decode; at -25 and -20 dBm the tank passes
 detectors' threshold within about 25 ns in both samples, on tune or 8 MHz off, and the
 difference collapses (1 error).
 
-BERPLOT
+![bit error rate against input power](ber_pin.png)
+
+Bit error rate against input power, an estimate from the model (make model-ber: 10,000 bits
+a point from the model's tt figures of run model_tt, noise from the tank's .noise density,
+seed 3). A BER of 1e-3 falls near -79.4 dBm at 500 kb/s and -85.1 dBm at 250 kb/s. The
+model agrees with the transistors' held difference within 17 % at tt and ss_cold and not
+at ff_hot (bit 1, 143.5 %), where the detectors turn on at 98 % of the tank's limit:
+model_agreement stays pending there, and so the ff_hot estimate is the least sure.
 
 ![srr_osc](srr_osc.png) ![srr_bank](srr_bank.png) ![srr_dets](srr_det.png)
 
