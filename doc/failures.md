@@ -344,4 +344,17 @@ named here are in the datasheet's run table or in the README's results.
   turns on at 373 mV, and the model's 150 ns later. Attempts: (1) the tank's tuning moving with
   amplitude (kicked frame, +0.2 MHz at the limit): bit 1 -36.7 mV; (2) a d-node charge model
   calibrated by the envelope drive and a slow amplitude ramp (by hand): 27.8 mV at ff_hot, but
-  no consistent calibration at tt. Not fixed; model_agreement stays pending.
+  no consistent calibration at tt; (3) a generalized limiter sigma (1 - (|a|/A_lim)^p), on
+  the idea that a softer limit lets the tone raise the steady amplitude by K |V| / r (r, the
+  rate back to the limit, 2 sigma in the model). The kicked frames of runs model_tt,
+  model_ss_cold and model_ff_hot (half-cycle peaks, by a script by hand) give p = 2.00 to 2.13
+  over 0.3 to 0.97 A_lim and r = 2.14 to 2.50 sigma over the last 10 % (ff_hot f1 / f2: 2.14 /
+  2.50): the limit is as hard as the model's or harder, so K |V| / r is 12 mV at ff_hot f2, not
+  more than the model's 15. The model with p = r / sigma, rerun by hand on the three runs'
+  model.par: held_error_pct 3.3 / 10.4 % at tt, 1.7 / 4.3 % at ss_cold, 5.0 / 115.0 % at
+  ff_hot (bit 1 -7.1 mV); with the fitted p 3.5 / 12.5, 1.0 / 3.0, 3.9 / 140.0 %. Even p = 1
+  gives bit 1 at ff_hot 21.9 mV (53 %). The f2 tone frame's amplitude at the end of S2
+  (looked at, not fitted) is 10 mV above the kicked frame's at ff_hot (406 against 396 mV) and
+  14 mV at tt: the tone's rise at the limit is no larger than the model's K |V| / 2 sigma, so
+  det2's lower turn-on with the tone comes from elsewhere. Not in the model. Not fixed;
+  model_agreement stays pending.
