@@ -14,6 +14,11 @@ covers it. Runs named here:
 - *own runs of bff9736*: ``signoff sim`` of osc, bank, rx500 and rx250 on the final circuits
   with the drawn cells extracted (2026-12-21);
 - *CI run*: ``.ci/run`` on a clean clone of 2d09bd1 (circuits of bff9736; README, Results).
+- *CI attempt on db57368*: ``.ci/run`` on a clean clone of db57368 (25 % more detector
+  bias): its receiver benches ran to the end; its osc bench timed out under the load of
+  other runs, so the run failed (README, Results);
+- *own runs of db57368*: rx500 at the crossings ss and ff, -40 C, 1.98 V
+  (signoff/crossings.toml); *make mismatch on 35f162c* (the same circuits).
 
 Severity: serious (a row or the decision at risk), moderate (a budget), minor.
 
@@ -141,14 +146,14 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - no mirror between clamp and h; static-gate clamp sources of W=1.5 L=20
      - det_offset, det_gain
      - gain_err_pct -0.93 / -1.44 / -1.25 %; clamp matching 0.52 % sigma against 0.4 %
-       (pending: det_clamp_match); make mismatch (5 seeds, rx500 at tt, on 72e210d): errors
-       0, held differences 24.6 to 57.8 mV, one sample under 30 (pending: mismatch_run)
+       (pending: det_clamp_match); make mismatch (5 seeds, rx500 at tt, on 35f162c): errors
+       0, held differences 35.0 to 73.2 mV (on 72e210d one sample held 24.6 / 29.2 mV)
    * - R3
      - hold nodes leave the mirror's range at ff_hot
      - serious
      - I_clamp x 800 ns / C_h 0.26 to 0.32 V
      - own row hold_floor (rx500 hold_margin_mv)
-     - rx500 hold_margin_mv >= 499.4 / 548.4 / 465.2 mV at tt / ss_cold / ff_hot (CI run); met
+     - rx500 hold_margin_mv >= 444.5 / 508.1 / 406.6 mV at tt / ss_cold / ff_hot (CI attempt on db57368; before: 499.4 / 548.4 / 465.2, CI run); met
    * - R4
      - the tail DAC in triode
      - serious

@@ -97,9 +97,10 @@ extremes. With the kit's temperature coefficient of xhigh_po applied by hand (ng
 it out): 54 at ss_cold, 45 at ss, -40 C, 1.98 V, 15 at ff_hot, 36 at ff with res and cap
 high.
 
-make mismatch (rx500 at tt, 5 fixed seeds, on 72e210d, before the last bias and DAC
-changes): errors 0 in every sample; held differences 24.6 to 57.8 mV (sample 2: 24.6 / 29.2).
-MISMATCH_NEW
+make mismatch (rx500 at tt, 5 fixed seeds) on 35f162c (the circuits of db57368), 2026-12-21:
+errors 0 in every sample; held differences bit 0 / bit 1 73.2 / 49.0, 51.9 / 66.8, 35.0 /
+39.5, 48.8 / 49.5 and 35.1 / 43.9 mV (samples 1 to 5). On 72e210d, before the last bias and
+DAC changes, sample 2 held 24.6 / 29.2 mV.
 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
@@ -121,6 +122,16 @@ planted fault valid_early 5,748. The kit's stock OpenROAD flow (sky130hd, 2 thre
 derate: setup slack 8.439 / 9.341 ns and hold slack 0.642 / 0.163 ns at ss_100C_1v60 /
 ff_n40C_1v95 (the worst setup path is en's 10 ns bound to the resets). The flow's own `make
 lvs` fails as installed (KLayout: pin count mismatch in the concatenated CDL) and is not run.
+
+Model (model bench of 60f7664, `signoff sim signoff/shrsr9.toml model --corner C`, one
+corner at a time, 2026-12-21; doc/model.md): held_error_pct bit 0 / bit 1 1.80 / 16.66 % at
+tt, 0.74 / 3.63 % at ss_cold, 5.68 / 143.5 % at ff_hot (model_agreement pending at ff_hot);
+sens_dbm -84.4 / -84.3 / -77.3 dBm, an estimate with the noise of the tank's .noise density;
+10,000-bit records at both rates without error at each corner. make model-ber (run model_tt):
+BER 1e-3 near -79.4 dBm at 500 kb/s and -85.1 dBm at 250 kb/s. The model bench found that the
+receiver's 20 ps transients put the tank about 1 MHz low (an LC alone rings at 909.68 MHz at
+20 ps against 910.67 MHz): the held differences of rx500 are those of the integration, and the
+model with the circuit's tuning holds more (74.7 / 66.3 against 59.5 / 41.5 mV at tt).
 
 ## Pins (subcircuit `shrsr9`)
 

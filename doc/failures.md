@@ -366,3 +366,11 @@ named here are in the datasheet's run table or in the README's results.
   14 mV at tt: the tone's rise at the limit is no larger than the model's K |V| / 2 sigma, so
   det2's lower turn-on with the tone comes from elsewhere. Not in the model. Not fixed;
   model_agreement stays pending.
+
+## Runs
+
+- **osc timed out in CI (CI attempt on db57368).** The osc bench passed its 60 minutes at
+  every corner and rx500 took 4086 to 4181 s a corner (1558 to 1606 s in the CI run of
+  2d09bd1). Cause: the run shared the eight cores with an input-power sweep and the model's
+  runs (load about 13). Fix: CI runs with the machine to itself; the osc bench's time-out is
+  unchanged.
