@@ -100,7 +100,10 @@ high.
 make mismatch (rx500 at tt, 5 fixed seeds) on 35f162c (the circuits of db57368), 2026-12-21:
 errors 0 in every sample; held differences bit 0 / bit 1 73.2 / 49.0, 51.9 / 66.8, 35.0 /
 39.5, 48.8 / 49.5 and 35.1 / 43.9 mV (samples 1 to 5). On 72e210d, before the last bias and
-DAC changes, sample 2 held 24.6 / 29.2 mV.
+DAC changes, sample 2 held 24.6 / 29.2 mV. The target also starts rx500 without mismatch at tt and at
+-40 C, 1.98 V; those two repeat the CI's runs and were stopped by hand, so that make mismatch
+exited 1 with them not measured; the rows of the five samples, decode_mismatch and
+held_difference_mismatch, are met.
 
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
