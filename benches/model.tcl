@@ -25,7 +25,8 @@ foreach tool {ngspice iverilog vvp} {
         exit 1
     }
 }
-source benches/ngspice_log.tcl
+set bench model
+source benches/front.tcl
 source meas/tto.tcl
 
 set f1 911e6
@@ -33,61 +34,6 @@ set f2 919e6
 set amp60 632.5e-6      ;# V, open-circuit peak of a 50 ohm source with -60 dBm available
 set pi 3.141592653589793
 
-proc fail {msg} {
-    puts stderr "model: $msg"
-    exit 1
-}
-
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset sourcepath = ( \$sourcepath '$root' )"
-close $f
-
-# ngspice in the run folder; the log's text. A non-zero exit or an error line fails the bench.
-proc ngspice {name} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set t0 [clock milliseconds]
-    set rc [catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck' -o '$log'" 2>@1} out]
-    set text ""
-    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    foreach line [split $text \n] {
-        if {[string match "trim: CHECK*" $line]} { puts [string map {= :} $line] }
-    }
-    set bad [nglog::failures $text]
-    if {$rc || [llength $bad]} {
-        if {![llength $bad]} { set bad [list [string range $out 0 300]] }
-        fail "ngspice on $name.sp: [join [lrange $bad 0 4] {; }] (see $log)"
-    }
-    puts [format "model: %s.sp ran in %.0f s" $name [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    return $text
-}
-
-# `name = number` lines of a log
-proc figures {text} {
-    set d {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict lappend d $k $v }
-    }
-    return $d
-}
-proc need {d key} {
-    if {![dict exists $d $key]} { fail "the measure '$key' is missing" }
-    set v [lindex [dict get $d $key] end]
-    if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
-        fail "the measure '$key' is not a number: $v"
-    }
-    return $v
-}
-
-proc code_sources {name code width} {
-    set s ""
-    for {set b 0} {$b < $width} {incr b} {
-        set lvl [expr {($code >> $b) & 1 ? "{vdd}" : "0"}]
-        append s "V${name}$b ${name}$b 0 $lvl\n"
-    }
-    return $s
-}
 # alter lines that set a code's DC sources
 proc code_alter {name code width} {
     global vdd
@@ -96,37 +42,6 @@ proc code_alter {name code width} {
         append s "alter v${name}$b dc = [expr {($code >> $b) & 1 ? $vdd : 0}]\n"
     }
     return $s
-}
-
-# the front at the sample bias, with the board, the source and the admittance probe
-proc front_deck {title x2 extra control} {
-    return "* $title at $::env(SIGNOFF_CORNER)
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.include spice/srr_front.spice
-.include benches/board.inc
-.csparam vddc = {vdd}
-Vdd VDD 0 {vdd}
-Iib VDD ibias dc 10u
-Ven en 0 {vdd}
-vq quench 0 dc 0
-vten tail_en 0 dc {vdd}
-vs2 s2 0 dc 0
-vdrst det_rst 0 dc 0
-vd1en det1_en 0 dc {vdd}
-vd2en det2_en 0 dc 0
-vx2 x2 0 dc [expr {$x2 ? "{vdd}" : 0}]
-$extra
-Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
-Xb src rf_in tank_p tank_n 0 srr_board
-Rsrc srcv src 50
-vrf srcv 0 dc 0 ac 0
-iinj tank_n tank_p dc 0 ac 1
-.control
-$control
-.endc
-.end"
 }
 
 # ---- 1. trims ------------------------------------------------------------------------------

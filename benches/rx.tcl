@@ -56,96 +56,13 @@ set amp [eng [expr {2 * sqrt(100 * pow(10, $pin_dbm / 10.0 - 3))}]]
 set started [clock milliseconds]
 puts "rx: tone of $pin_dbm dBm available, $amp V open-circuit peak"
 
-source [file join [file dirname [info script]] ngspice_log.tcl]
+set bench rx
+source [file join [file dirname [info script]] front.tcl]
 
-proc fail {msg} {
-    puts stderr "rx: $msg"
-    exit 1
-}
-
-# ngspice's settings for the kit, as signoff sets them for its own decks; the project root is on
-# the source path, so that decks include project files by their relative names.
-set f [open [file join $dir .spiceinit] w]
-puts $f "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset sourcepath = ( \$sourcepath '$root' )"
-close $f
-
-# Runs ngspice in the run folder on a deck there; returns the log's text. A non-zero exit or an
-# error line fails the run. (A deck with d_cosim does `cd` to the project root before its first
-# analysis: the sequencer's model opens build/logic/srr_seq.vvp from there.)
-proc ngspice {name {soft 0}} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set rc [catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck' -o '$log'" 2>@1} out]
-    set text ""
-    if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-    foreach line [split $text \n] {
-        # the trim's own budget check is reported, not fatal: the osc bench judges tau
-        if {[string match "trim: CHECK*" $line]} { puts [string map {= :} $line] }
-    }
-    set bad [nglog::failures $text]
-    if {$rc || [llength $bad]} {
-        if {![llength $bad]} { set bad [list [string range $out 0 300]] }
-        set msg "ngspice on $name.sp: [join [lrange $bad 0 4] {; }] (see $log)"
-        if {$soft} { return -code error $msg }
-        fail $msg
-    }
-    return $text
-}
-
-# `name = number` lines of a log
-proc figures {text} {
-    set d {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} { dict lappend d $k $v }
-    }
-    return $d
-}
-proc need {d key} {
-    if {![dict exists $d $key]} { fail "the measure '$key' is missing" }
-    return [lindex [dict get $d $key] end]
-}
-
-proc code_sources {name code width} {
-    set s ""
-    for {set b 0} {$b < $width} {incr b} {
-        set lvl [expr {($code >> $b) & 1 ? "{vdd}" : "0"}]
-        append s "V${name}$b ${name}$b 0 $lvl\n"
-    }
-    return $s
-}
 # ---- 1. trim -------------------------------------------------------------------------------
 set deck [open [file join $dir trim.sp] w]
-puts $deck "* rx$rate_kbps trim at $::env(SIGNOFF_CORNER)
-.include $::env(SIGNOFF_HEADER)
-.include $::env(SIGNOFF_NETLIST)
-.include spice/srr_front.spice
-.include benches/board.inc
-.csparam vddc = {vdd}
-Vdd VDD 0 {vdd}
-Iib VDD ibias dc 10u
-Ven en 0 {vdd}
-* the sample bias of S1 (trim.ctl alters the codes, quench, tail_en and s2)
-vq quench 0 dc 0
-vten tail_en 0 dc {vdd}
-vs2 s2 0 dc 0
-vdrst det_rst 0 dc 0
-vd1en det1_en 0 dc {vdd}
-vd2en det2_en 0 dc 0
-vx2 x2 0 dc [expr {$rate_bit ? "{vdd}" : 0}]
-[code_sources tc 0 6][code_sources b 0 7]
-Xf VDD 0 rf_in tank_p tank_n ibias en quench tail_en s2 tc0 tc1 tc2 tc3 tc4 tc5 b0 b1 b2 b3 b4 b5 b6
-+ det_rst det1_en det2_en x2 h1 h2 nbc srr_front
-Xb src rf_in tank_p tank_n 0 srr_board
-Rsrc srcv src 50
-vrf srcv 0 dc 0
-* the AC current across the tank, for its admittance
-iinj tank_n tank_p dc 0 ac 1
-.control
-[expr {$rate_kbps == 250 ? "set trim_rate = 250" : ""}]
-.include benches/trim.ctl
-.endc
-.end"
+puts $deck [front_deck "rx$rate_kbps trim" $rate_bit "[code_sources tc 0 6][code_sources b 0 7]" \
+    "[expr {$rate_kbps == 250 ? "set trim_rate = 250" : ""}]\n.include benches/trim.ctl"]
 close $deck
 set trim [figures [ngspice trim]]
 set f1_code [need $trim f1_code]

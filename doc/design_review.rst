@@ -88,8 +88,8 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
      - rate and codes registered at frame starts (now on a gated clock); no valid after en or
        a rate change
      - seq bench: srr_seq around the model at both rates, en and rate toggled mid-frame;
-       make seq-tb (12 passed, 0 failed)
-     - seq failures 0 of 168,524 checks (own run on branch seq); met
+       make seq-gl, the same bench on the synthesised netlist
+     - seq failures 0 of 168,524 checks (own run on branch seq; make seq-gl the same); met
    * - DR9
      - bank spread over corners
      - serious

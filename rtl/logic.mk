@@ -2,10 +2,9 @@
 # every recipe runs in the project root. Tools: iverilog/vvp, yosys (read_slang built
 # in), tclsh, ngspice. Outputs go to build/logic/ and are not committed.
 #
-#   make seq-tb      SV bench of rtl/srr_seq.sv (Icarus); last line "N passed, N failed"
 #   make cosim       build/logic/srr_seq.vvp, the model that benches/srr_seq_cosim.spice runs
 #   make synth       build/logic/srr_seq_syn.v and .spice (sky130_fd_sc_hd, tt Liberty)
-#   make seq-gl      the SV bench on the synthesised netlist (zero-delay cell models)
+#   make seq-gl      the seq bench on the synthesised netlist (zero-delay cell models)
 #   make seq-smoke   benches/seq_cosim_smoke.sp on the d_cosim view (2.5 frames, 500 kb/s)
 #   make seq-power   benches/seq_power.sp on the synthesised netlist (SEQ_RATE=0 or 1)
 #   make seq         benches/seq.tcl: srr_seq around the model (build/seq); failures = N
@@ -18,16 +17,10 @@ HD_SPICE  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 HD_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 SEQ_RATE  ?= 0
 
-.PHONY: seq-tb cosim synth seq-gl seq-smoke seq-power seq flow
+.PHONY: cosim synth seq-gl seq-smoke seq-power seq flow
 
 $(LOGIC_DIR):
 	mkdir -p $@
-
-seq-tb: $(LOGIC_DIR)/srr_seq_tb.vvp
-	vvp -n $<
-
-$(LOGIC_DIR)/srr_seq_tb.vvp: rtl/srr_seq.sv rtl/srr_seq_tb.sv | $(LOGIC_DIR)
-	iverilog -g2012 -Wall -s srr_seq_tb -o $@ rtl/srr_seq.sv rtl/srr_seq_tb.sv
 
 cosim: $(LOGIC_DIR)/srr_seq.vvp
 
@@ -42,13 +35,15 @@ $(LOGIC_DIR)/srr_seq_syn.v $(LOGIC_DIR)/srr_seq_syn_bits.v &: rtl/srr_seq.sv rtl
 $(LOGIC_DIR)/srr_seq_syn.spice: $(LOGIC_DIR)/srr_seq_syn_bits.v rtl/srr_seq_v2spice.tcl
 	tclsh rtl/srr_seq_v2spice.tcl $< $(HD_SPICE) $@
 
-# the SV bench on the synthesised netlist (the kit's functional Verilog cell models)
+# the seq bench on the synthesised netlist (the kit's functional Verilog cell models)
 seq-gl: $(LOGIC_DIR)/srr_seq_gl.vvp
-	vvp -n $<
+	vvp -n $< +seed=1 > $(LOGIC_DIR)/seq_gl.log
+	tail -2 $(LOGIC_DIR)/seq_gl.log
+	grep -q ' checks, 0 failures$$' $(LOGIC_DIR)/seq_gl.log
 
-$(LOGIC_DIR)/srr_seq_gl.vvp: $(LOGIC_DIR)/srr_seq_syn.v rtl/srr_seq_tb.sv
-	iverilog -g2012 -DFUNCTIONAL -s srr_seq_tb -o $@ $(HD_VLOG)/primitives.v \
-	  $(HD_VLOG)/sky130_fd_sc_hd.v $(LOGIC_DIR)/srr_seq_syn.v rtl/srr_seq_tb.sv
+$(LOGIC_DIR)/srr_seq_gl.vvp: $(LOGIC_DIR)/srr_seq_syn.v model/srr_model.sv benches/seq_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -s seq_tb -o $@ $(HD_VLOG)/primitives.v \
+	  $(HD_VLOG)/sky130_fd_sc_hd.v $(LOGIC_DIR)/srr_seq_syn.v model/srr_model.sv benches/seq_tb.sv
 
 seq-smoke: cosim
 	ngspice -b benches/seq_cosim_smoke.sp > $(LOGIC_DIR)/seq_cosim_smoke.log 2>&1

@@ -179,8 +179,8 @@ or rate changes gives no valid. The first frame starts at the third rising clk e
     make model-run   # outside CI: the model bench at tt (build/runs/model_tt), doc/model.md
     make -j2 model-ber model-records   # outside CI: the model's BER curve and 50,000-bit records
 
-Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-tb`,
-`make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/), `make seq` (the seq
+Also `make logic` (the sequencer's d_cosim model and synthesised netlist), `make seq-gl` (the
+seq bench on the synthesised netlist), `make seq-smoke`, `make seq-power`, `make cases` (remakes tests/cases/), `make seq` (the seq
 bench into build/seq) and `make flow` (the stock OpenROAD flow of srr_seq into build/flow).
 
 ## Tools the project needs

@@ -8,7 +8,7 @@ earlier wins. Two detectors turn each sample's time-to-oscillate (TTO) into a he
 and a latched comparator decides the bit: there is no amplitude threshold. The oscillator
 is held within a few percent of critical gain (build-up time constant near 100 ns) by a
 6-bit tail code, which is what resolves the 8 MHz spacing with a coil whose bandwidth is
-45 MHz (Ayers, "Ultra-Low Power Receivers for Wireless Sensor Networks", chapter 4).
+45 MHz (Ayers, "Ultra-Low Power Receivers for Wireless Sensor Networks", section 3.4).
 
 Sources of each figure: **X** the extracted core (srr_osc, srr_bank and srr_dets drawn and
 extracted, the rest on the schematic), **S** the schematic, **M** the real-number model
@@ -33,7 +33,8 @@ give the same runs.
 
 - Coil: 20 nH differential between tank_p and tank_n, Q = 20 at 915 MHz (5.75 ohm in
   series in the benches). It is the tank's whole loss; each 1 ohm of board or package
-  resistance in series costs about 25 tail codes (see Limits).
+  resistance in series costs about 25 tail codes; with 0.5 ohm at each tank node no tail code
+  trims at tt (signoff/pending, tail_range).
 - Match: an L section from 50 ohm up to the IA's input of about 500 ohm: 1.16 pF in series
   from the source, 29 nH shunt at rf_in, which is also the IA's DC path to VSS.
 - Bias: 10 uA into ibias (a diode-connected NMOS inside); en low sinks it.
@@ -105,7 +106,7 @@ bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the mo
 | held difference, bit 0 / bit 1 | 500 kb/s | 32.3 / 43.9 | 53.4 / 46.2 | 79.6 / 52.8 | mV | X, CI-A |
 | held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI-A |
 | held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI-A |
-| input power that decodes | 500 kb/s, tt, no noise in the transistors | -80 | | -30 | dBm | X, sweep |
+| input power that decodes | 500 kb/s, tt, no noise in the transistors | -90 | | -30 | dBm | X, sweep |
 | sensitivity, BER 1e-3 | 250 kb/s | -84.3 (ss_cold) | -84.4 | -77.3 (ff_hot) | dBm | M, model (estimate) |
 | model's held difference against the transistors' | bit 0 / bit 1 | | 1.80 / 16.66 | 5.68 / 143.5 (ff_hot) | % | M, model |
 | build-up time constant f1 / f2 | trimmed | 101.1 | 101.4 / 102.0 | 106.1 | ns | X, CI-B |
@@ -117,14 +118,14 @@ bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the mo
 | tail code at trim | 500 kb/s (of 63) | 25 | 28 | 37 | | X, CI-A |
 | comparator offset, 3 sigma | 50 mismatch samples, tt | -6.28 | | +5.35 | mV | S, CI-A |
 | detector offset, 3 sigma | 50 samples, tt and ff_hot | -4.04 | | +4.36 | mV | S, CI-A |
-| detector gain error | against I_clamp dTTO / C_h | -1.44 | -0.93 | | % | S, CI-A |
+| detector gain error | against I_clamp dTTO / C_h | -1.44 | -0.93 | -0.93 | % | S, CI-A |
 | supply power | 500 kb/s, logic included | 0.421 | 0.655 | 0.965 | mW | X, CI-A |
 | energy per bit | 500 kb/s | 0.84 | 1.31 | 1.93 | nJ/b | X, CI-A |
 | supply power | 250 kb/s, tt | | 0.623 | | mW | X, CI-A |
-| supply current, en = 0 | ibias sunk | | 10.0 | | uA | S, own op deck |
+| supply current, en = 0 | ibias sunk | | 10.0 | | uA | S, op deck of srr_bias |
 
 The transistor benches carry no thermal noise, so the held difference hardly depends on the
-input power below -50 dBm: the weakest point that decodes in the sweep (-80 dBm) is a bound
+input power below -50 dBm: the weakest point that decodes in the sweep (-90 dBm) is a bound
 of the benches, not a sensitivity. The sensitivity comes from the model, whose noise is the
 tank's .noise density. At -30 dBm bit 0 holds only 3.2 mV and at -20 dBm the pattern fails
 (1 error): the input then drives the tank well above its start level in both samples.
