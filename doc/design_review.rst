@@ -19,6 +19,10 @@ covers it. Runs named here:
   other runs, so the run failed (README, Results);
 - *own runs of db57368*: rx500 at the crossings ss and ff, -40 C, 1.98 V
   (signoff/crossings.toml); *make mismatch on 35f162c* (the same circuits).
+- *final CI run*: ``.ci/run`` on a clean clone of 92e210c (the circuits of db57368, the
+  model, seq and flow benches; README, Results): its receiver figures equal the CI attempt's;
+  its osc figures are within 0.2 % of the CI run of 2d09bd1 (tau 101.5 / 102.1 ns at tt,
+  amplitude 401.8 mV).
 
 Severity: serious (a row or the decision at risk), moderate (a budget), minor.
 

@@ -42,49 +42,47 @@ benches run on their extractions.
 
 ## Results
 
-Runs behind the figures: *own runs of bff9736* (`signoff sim signoff/shrsr9.toml BENCH
---corner C`, or signoff/crossings.toml, on the drawn and extracted srr_osc, srr_bank and
-srr_dets, 2026-12-21), the *CI run* (`.ci/run` on a clean clone of 2d09bd1, whose circuits
-are those of bff9736, 2026-12-21: SIGNOFF PASS for srr_osc, srr_bank and srr_det, SIGNOFF
-OPEN for shrsr9 with every failing row pending, tcltest 34 of 34; every figure it shares
-with the own runs is the same), the *CI attempt on db57368* (`.ci/run` on a clean clone of
-db57368, which lands 25 % more detector bias, 2026-12-21: its receiver benches ran to the
-end; its osc bench timed out at 60 minutes under the load of other runs on the machine, so
-that run failed), and each drawn cell's own `signoff run`. The datasheet
+Runs behind the figures: the *CI run* (`.ci/run` on a clean clone of 92e210c with ../shared
+beside it, an empty HOME, eight cores, 2026-12-21: SIGNOFF PASS for srr_osc, srr_bank and
+srr_det; for shrsr9 every spec item passed but model_agreement, which is pending, and the
+faults check failed 1 of 3 (dets_spare_on: model_agreement fails without the fault too, so
+signoff can't judge it), which was not on signoff/pending then: SIGNOFF FAIL, exit 1; the
+row shrsr9:faults:dets_spare_on was added to signoff/pending after it, without a new CI run), *own runs* of the same circuits
+(`signoff sim`, named in each row) and each drawn cell's own `signoff run`. The datasheet
 (doc/datasheet.md) gives the figures with their minimum and maximum; doc/design_review.rst
 names the run of every figure; signoff/pending lists what is not met.
 
 | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 101.4 / 102.0 | 102.7 / 101.1 | 101.2 / 106.1 | own runs of bff9736; tt: CI run |
-| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | 3.53 / 4.65 | 2.95 / 3.40 | 3.50 / 4.37 | own runs of bff9736; tt: CI run |
-| tau_ratio f2 / f1, transient (tau_balance) | 0.9 to 1.1 | 1.007 | 0.985 | 1.048 | own runs of bff9736; tt: CI run |
-| trim's AC ratio at 500 kb/s | | 0.996 | 0.981 | 1.039 | bank, own runs of bff9736 |
-| tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.991 | | | rx250's trim, own run of bff9736 |
-| tail code (of 63), 500 kb/s | >= 6 spare | 28 | 37 | 25 | own runs of bff9736 |
-| tto_ns f1 / f2 sample, tone at f1 (dtto) | | 239.4 / 373.3 (133.9) | 220.2 / 346.1 (125.9) | 237.3 / 401.2 (163.9) | own runs of bff9736; tt: CI run |
-| amp_mv (amplitude) | >= 250 mV | 402.6 | 306.3 | 416.3 | own runs of bff9736; tt: CI run |
-| decay_db no tone / tone (quench_decay) | >= 80 dB | 151.0 / 108.8 | 136.4 / 96.3 | 143.4 / 111.0 | own runs of bff9736; tt: CI run |
-| kick_mv drains / nb (R1: 5 / 0.5 mV) | | 55.7 / 1.97 | 22.0 / 0.78 | 74.7 / 0.94 | own runs of bff9736; tt: CI run (pending bias_kick) |
-| front_ua (front with ibias, no logic) | | 344.1 | 243.5 | 464.4 | own runs of bff9736; tt: CI run |
-| dac_headroom_mv | >= 50 mV | 156.0 | 143.1 | 133.9 | own runs of bff9736; tt: CI run |
-| bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 844.5 / 944.7 / 1.08 | 823.6 / 945.5 / 1.47 | 869.1 / 951.4 / 0.75 | own runs of bff9736 |
+| tau_ns f1 / f2 (buildup_tau) | 70 to 150 ns | 101.5 / 102.1 | 102.8 / 101.3 | 101.3 / 106.1 | CI run |
+| tau_err_pct f1 / f2 (tau_agreement) | +-10 % | 3.63 / 4.74 | 3.11 / 3.55 | 3.51 / 4.42 | CI run |
+| tau_ratio f2 / f1, transient (tau_balance) | 0.9 to 1.1 | 1.007 | 0.985 | 1.048 | CI run |
+| trim's AC ratio at 500 kb/s | | 0.996 | 0.981 | 1.039 | CI run (bank's trim) |
+| tau_ratio at 250 kb/s (tau_balance_250k) | 0.9 to 1.1 | 0.991 | | | CI run (rx250's trim) |
+| tail code (of 63), 500 kb/s | >= 6 spare | 28 | 37 | 25 | CI run |
+| tto_ns f1 / f2 sample, tone at f1 (dtto) | | 239.9 / 373.1 (133.2) | 220.5 / 346.1 (125.6) | 237.4 / 400.4 (163.0) | CI run |
+| amp_mv (amplitude) | >= 250 mV | 401.8 | 305.5 | 415.6 | CI run |
+| decay_db no tone / tone (quench_decay) | >= 80 dB | 150.9 / 108.8 | 136.4 / 96.2 | 143.5 / 111.0 | CI run |
+| kick_mv drains / nb (R1: 5 / 0.5 mV) | | 55.7 / 1.98 | 21.9 / 0.78 | 74.7 / 0.94 | CI run (pending bias_kick) |
+| front_ua (front with ibias, no logic) | | 352.5 | 250.4 | 474.1 | CI run |
+| dac_headroom_mv | >= 50 mV | 156.0 | 143.1 | 133.9 | CI run |
+| bank fmin / fmax / step (bank rows) | <= 902 / >= 928 / <= 1.5 MHz | 844.5 / 944.7 / 1.08 | 823.6 / 945.5 / 1.47 | 869.1 / 951.4 / 0.75 | CI run |
 | det offset_mv, mean -/+ 3 sigma, 50 samples (det_offset) | +-5 mV | -3.94 / +3.77 | | -4.04 / +4.36 | CI run (schematic detectors, det bench) |
 | comparator offset_mv, mean -/+ 3 sigma, 50 samples | +-10 mV | -6.28 / +5.35 | | | CI run (schematic) |
 | det gain_err_pct (det_gain) | +-3 % | -0.93 | -1.44 | -1.25 | CI run (det bench) |
-| rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | CI attempt on db57368 |
-| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 53.4 / 46.2 | 32.3 / 52.8 | 79.6 / 43.9 | CI attempt on db57368 |
-| rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 76.3 / 55.3 | 0, 31.5 / 65.2 | 0, 92.1 / 28.9 (pending) | tt: CI attempt on db57368; ss, ff: own runs of db57368 (signoff/crossings.toml) |
-| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 444.5 | 508.1 | 406.6 | CI attempt on db57368 |
-| rx500 settle_pct (start-up, first valid frame) | | -0.107 | -0.130 | -0.062 | CI attempt on db57368 |
-| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.655, 1.311 | 0.421, 0.843 | 0.965, 1.930 | CI attempt on db57368 |
+| rx500 errors (decode_01_500k) | 0 | 0 | 0 | 0 | CI run |
+| rx500 diff_mv bit 0 / bit 1 (held_difference) | >= 30 mV | 53.4 / 46.2 | 32.3 / 52.8 | 79.6 / 43.9 | CI run |
+| rx500 at -40 C, 1.98 V: errors, diff_mv (decode_cold, held_difference_cold at tt) | 0, >= 30 mV | 0, 76.3 / 55.3 | 0, 31.5 / 65.2 | 0, 92.1 / 28.9 (pending) | tt: CI run; ss, ff: own runs of db57368 (signoff/crossings.toml) |
+| rx500 hold_margin_mv (hold_floor) | >= 250 mV | 444.5 | 508.1 | 406.6 | CI run |
+| rx500 settle_pct (start-up, first valid frame) | | -0.107 | -0.130 | -0.062 | CI run |
+| rx500 power_mw, energy_nj | <= 1.2 nJ/b (stretch) | 0.655, 1.311 | 0.421, 0.843 | 0.965, 1.930 | CI run |
 | bank_q (srr_bank alone, RC) | >= 100 | 165.5 | 148.8 | 180.8 | signoff run of srr_bank.toml |
 | quenched tank (srr_osc alone, RC) | <= 150 ohm | 57.1 | 126.7 | 39.7 | signoff run of srr_osc.toml |
 
-rx250 at tt (CI attempt on db57368): trim tau_ratio 0.991 (tau_balance_250k), tail code 28,
-the 1 held 27.8 mV, errors 0 (decode_bit_250k; frame 0's 0 +68.4 mV in the own run of
-4d2c526), power 0.623 mW. The osc, bank, det and cmp rows are from bff9736 and 2d09bd1:
-db57368 changes only srr_bias's nbc copies, which feed the detectors, the comparator and vrst.
+rx250 at tt (CI run): trim tau_ratio 0.991 (tau_balance_250k), tail code 28, the 1 held
+27.8 mV, errors 0 (decode_bit_250k; frame 0's 0 held +68.4 mV in the own run of 4d2c526),
+power 0.623 mW (power_250k). The same receiver figures came out of the CI attempt on db57368,
+whose osc bench timed out at 60 minutes under the load of other runs on the machine.
 
 Input power (make sweep, rx500 at tt; doc/sweep.md): errors 0 from -90 to -30 dBm, 1 error at
 -25 and -20 dBm; held difference >= 30 mV for both bits from -80 to -40 dBm. The benches have
@@ -108,13 +106,14 @@ held_difference_mismatch, are met.
 Drawn cells (CELL.area_um2 of each cell's own signoff run, 2026-12-21): srr_osc 1,549 um^2,
 srr_bank 19,777 um^2, srr_dets 22,064 um^2. drc, lvs and pex pass on all three.
 
-Run times in the CI run (eight cores): the whole .ci/run 3112 s (240 CPU-minutes), of which
-the shrsr9 sign-off 2850 s; rx500 1558 / 1606 / 1568 s at tt / ss_cold / ff_hot and 1459 s
-at tt, -40 C, 1.98 V; rx250 2139 s; osc about 21 minutes a corner; bank about 1 minute a
-corner on the reduced extraction. Over the plan's 20 minutes a corner for rx500 and 45
-minutes and 150 CPU-minutes for the whole run: pending rx500_time. Under the load of other
-runs (about 13 on eight cores) rx500 took 4086 to 4181 s a corner and rx250 4751 s, and the
-osc bench passed its 60 minutes (CI attempt on db57368): the CI run needs the machine alone.
+Run times in the CI run (eight cores): the whole .ci/run 6166 s, of which the shrsr9
+spec checks 3740 s and its faults 2127 s; rx500 1917 / 1956 / 2017 s at tt / ss_cold /
+ff_hot and 1639 s at tt, -40 C, 1.98 V; rx250 2449 s; model 1383 / 1310 / 1197 s; seq 2 s;
+flow 2.4 minutes; osc 21 / 23 / 22 minutes. Over the plan's 20 minutes a corner for rx500
+and 45 minutes and 150 CPU-minutes for the whole run: pending rx500_time. Under the load of
+other runs (about 13 on eight cores) rx500 took 4086 to 4181 s a corner and rx250 4751 s, and
+the osc bench passed its 60 minutes (CI attempt on db57368): the CI run needs the machine
+alone.
 
 Sequencer (own runs on branch seq, 2026-12-21, `signoff sim signoff/shrsr9.toml seq|flow`):
 the seq bench, srr_seq around the real-number model in Icarus (227 frames, 181 random bits

@@ -91,37 +91,34 @@ N = 1 at 500 kb/s, N = 2 at 250 kb/s; cycles of 50 ns.
 Corners: ss_cold (ss, -40 C, 1.62 V, res and cap high), tt (27 C, 1.8 V), ff_hot (ff,
 85 C, 1.98 V, res and cap low); min and max are over those three unless a condition says
 otherwise. Input power is the available power of the 50 ohm source; tones at -60 dBm.
-Runs: *CI-A*, `.ci/run` on a clean clone of db57368 (2026-12-21; its receiver benches
-finished, its osc bench timed out under the load of other runs); *CI-B*, `.ci/run` on
-2d09bd1 (circuits of bff9736: the same oscillator, bank and detectors, 20 % less detector
-bias); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the model bench
+Runs: *CI*, `.ci/run` on a clean clone of 92e210c (2026-12-21); *sweep*, `make sweep` (rx500 at tt over the input power); *model*, the model bench
 (`signoff sim signoff/shrsr9.toml model --corner C`, one corner at a time, on 60f7664,
 2026-12-21).
 
 | parameter | condition | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
 | data rate | rate = 0 / 1 | | 500 / 250 | | kb/s | |
-| bit errors, pattern 01 | 500 kb/s, -60 dBm | | 0 | 0 | bits | X, CI-A |
-| bit errors, a 1 after a 0 | 250 kb/s, tt | | 0 | | bits | X, CI-A |
-| held difference, bit 0 / bit 1 | 500 kb/s | 32.3 / 43.9 | 53.4 / 46.2 | 79.6 / 52.8 | mV | X, CI-A |
-| held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI-A |
-| held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI-A |
+| bit errors, pattern 01 | 500 kb/s, -60 dBm | | 0 | 0 | bits | X, CI |
+| bit errors, a 1 after a 0 | 250 kb/s, tt | | 0 | | bits | X, CI |
+| held difference, bit 0 / bit 1 | 500 kb/s | 32.3 / 43.9 | 53.4 / 46.2 | 79.6 / 52.8 | mV | X, CI |
+| held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI |
+| held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI |
 | input power that decodes | 500 kb/s, tt, no noise in the transistors | -90 | | -30 | dBm | X, sweep |
 | sensitivity, BER 1e-3 | 250 kb/s | -84.3 (ss_cold) | -84.4 | -77.3 (ff_hot) | dBm | M, model (estimate) |
 | model's held difference against the transistors' | bit 0 / bit 1 | | 1.80 / 16.66 | 5.68 / 143.5 (ff_hot) | % | M, model |
-| build-up time constant f1 / f2 | trimmed | 101.1 | 101.4 / 102.0 | 106.1 | ns | X, CI-B |
-| tau(f2) / tau(f1) | trimmed, 500 kb/s | 0.985 | 1.007 | 1.048 | | X, CI-B |
-| tank amplitude, kicked sample | trimmed | 306 | 403 | 416 | mV peak, differential | X, CI-B |
-| quench decay within 100 ns | no tone / -60 dBm tone | 136.4 / 96.3 | 151.0 / 108.8 | | dB | X, CI-B |
-| bank range | 128 codes | 823.6 to 945.5 | 844.5 to 944.7 | 869.1 to 951.4 | MHz | X, CI-B |
-| bank step in 902 to 928 MHz | | 0.75 | 1.08 | 1.47 | MHz | X, CI-B |
-| tail code at trim | 500 kb/s (of 63) | 25 | 28 | 37 | | X, CI-A |
-| comparator offset, 3 sigma | 50 mismatch samples, tt | -6.28 | | +5.35 | mV | S, CI-A |
-| detector offset, 3 sigma | 50 samples, tt and ff_hot | -4.04 | | +4.36 | mV | S, CI-A |
-| detector gain error | against I_clamp dTTO / C_h | -1.44 | -0.93 | -0.93 | % | S, CI-A |
-| supply power | 500 kb/s, logic included | 0.421 | 0.655 | 0.965 | mW | X, CI-A |
-| energy per bit | 500 kb/s | 0.84 | 1.31 | 1.93 | nJ/b | X, CI-A |
-| supply power | 250 kb/s, tt | | 0.623 | | mW | X, CI-A |
+| build-up time constant f1 / f2 | trimmed | 101.3 | 101.5 / 102.1 | 106.1 | ns | X, CI |
+| tau(f2) / tau(f1) | trimmed, 500 kb/s | 0.985 | 1.007 | 1.048 | | X, CI |
+| tank amplitude, kicked sample | trimmed | 305 | 402 | 416 | mV peak, differential | X, CI |
+| quench decay within 100 ns | no tone / -60 dBm tone | 136.4 / 96.2 | 150.9 / 108.8 | | dB | X, CI |
+| bank range | 128 codes | 823.6 to 945.5 | 844.5 to 944.7 | 869.1 to 951.4 | MHz | X, CI |
+| bank step in 902 to 928 MHz | | 0.75 | 1.08 | 1.47 | MHz | X, CI |
+| tail code at trim | 500 kb/s (of 63) | 25 | 28 | 37 | | X, CI |
+| comparator offset, 3 sigma | 50 mismatch samples, tt | -6.28 | | +5.35 | mV | S, CI |
+| detector offset, 3 sigma | 50 samples, tt and ff_hot | -4.04 | | +4.36 | mV | S, CI |
+| detector gain error | against I_clamp dTTO / C_h | -1.44 | -0.93 | -0.93 | % | S, CI |
+| supply power | 500 kb/s, logic included | 0.421 | 0.655 | 0.965 | mW | X, CI |
+| energy per bit | 500 kb/s | 0.84 | 1.31 | 1.93 | nJ/b | X, CI |
+| supply power | 250 kb/s, tt | | 0.623 | | mW | X, CI |
 | supply current, en = 0 | ibias sunk | | 10.0 | | uA | S, op deck of srr_bias |
 
 The transistor benches carry no thermal noise, so the held difference hardly depends on the
@@ -137,9 +134,9 @@ signoff/pending lists (power 0.56 mW, bias 25 uA, and others, each with its figu
 
 | block | area (um^2) | supply current at tt, 500 kb/s (uA) |
 |---|---|---|
-| srr_osc (drawn) | 1,549 | the tail's current: 249 at code 28 (244 averaged with the S2 step) |
+| srr_osc (drawn) | 1,549 | the tail's current: 238 at code 28 |
 | srr_bank (drawn) | 19,777 | 0 |
-| srr_dets (drawn) | 22,064 | with srr_cmp: about 11, the remainder of the total |
+| srr_dets (drawn) | 22,064 | with srr_cmp: about 17, the remainder of the total |
 | srr_tail | 717 of gates, not drawn | (counted with srr_osc) |
 | srr_bias | 2,719 of devices (258 gates, 1,684 MIM, 777 poly), not drawn | 37.4, ibias included |
 | srr_ia | 443 of devices, not drawn | 64.2 |
@@ -151,9 +148,10 @@ Areas of drawn cells are CELL.area_um2 of each cell's own `signoff run` (2026-12
 srr_seq's is the die of the flow bench's routed result (`signoff sim signoff/shrsr9.toml
 flow`, acc2c95); the others are the sums of W L of their devices from the schematic, a floor
 for their layout.
-Currents: the total, the logic and the tail code from CI-A's rx500 at tt; srr_bias, srr_ia
-and the tail from operating-point decks of those blocks at tt (en high, quench low, tail
-node at 0.45 V), 2026-12-21; the comparator's from its bench.
+Currents: the total, the logic and the tail code from the CI run's rx500 at tt, the tail from
+the CI run's bank trim (237.8 uA at code 28); srr_bias and srr_ia
+from operating-point decks of those blocks at tt (en high, quench low), 2026-12-21; the
+comparator's from its bias (12.5 uA reference, 12.5 and 5 uA tails).
 
 ## Curves
 

@@ -374,3 +374,7 @@ named here are in the datasheet's run table or in the README's results.
   2d09bd1). Cause: the run shared the eight cores with an input-power sweep and the model's
   runs (load about 13). Fix: CI runs with the machine to itself; the osc bench's time-out is
   unchanged.
+- **The model's fault not judged (CI run of 92e210c).** dets_spare_on fails model_agreement
+  at every corner (80.76 / 132.26 % at tt), but the row already fails at ff_hot without it,
+  so signoff can't count it as caught, and the CI run ended SIGNOFF FAIL. Fix: the fault
+  stays listed in signoff/pending until model_agreement is met; no CI run since.
