@@ -196,6 +196,12 @@ Severity: serious (a row or the decision at risk), moderate (a budget), minor.
        of tank metal no code at tt (pending: tail_range); ff, -40 C, 1.98 V trims to code 8
        with an AC ratio of 1.094 and bit 1 holds 28.9 mV (own run of db57368; pending:
        held_difference_ff_cold_hv)
+   * - R11
+     - no tail code trims at ss, 85 C, 1.62 V, which the crossings leave out
+     - serious
+     - none yet
+     - review runs at that crossing
+     - C-only: code 63, none spare, decodes; RC: decoded wrong; open (tail_range, osc_rc)
    * - P1
      - the detectors' quiescent current gives an offset of its own
      - serious

@@ -84,16 +84,22 @@ rx250 at tt (CI run): trim tau_ratio 0.991 (tau_balance_250k), tail code 28, the
 power 0.623 mW (power_250k). The same receiver figures came out of the CI attempt on db57368,
 whose osc bench timed out at 60 minutes under the load of other runs on the machine.
 
-Input power (make sweep, rx500 at tt; doc/sweep.md): errors 0 from -90 to -30 dBm, 1 error at
--25 and -20 dBm; held difference >= 30 mV for both bits from -80 to -40 dBm. The benches have
-no thermal noise: the sensitivity is the model's estimate (doc/model.md).
+Input power (make sweep, rx500 at tt, no mismatch; doc/sweep.md): errors 0 from -90 to -30 dBm,
+1 error at -25 and -20 dBm; held difference >= 30 mV for both bits from -80 to -40 dBm. The
+strongest point that decodes with both bits clear of the offsets is -40 dBm (46.4 / 56.6 mV).
+At -30 dBm bit 0 holds 3.2 mV, inside the comparator's offset of -6.28 to +5.35 mV at 3 sigma,
+so a die decodes there only if its offset is small. The benches have no thermal noise: the
+sensitivity is the model's estimate (doc/model.md).
 
-Tail trims over the specified range (bank, own runs of bff9736): codes 18 / 30 / 8 at tt /
-ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C, 1.62 V, 14 at ss with
-res and cap low, 50 at ff with res and cap high; at 250 kb/s 28 at tt, 10 and 49 at the two
-extremes. With the kit's temperature coefficient of xhigh_po applied by hand (ngspice leaves
-it out): 54 at ss_cold, 45 at ss, -40 C, 1.98 V, 15 at ff_hot, 36 at ff with res and cap
-high.
+Tail trims at the three corners and the seven crossings run (bank, own runs of bff9736): codes
+18 / 30 / 8 at tt / ss / ff with -40 C and 1.98 V, 33 at ff, 85 C, 1.62 V, 22 at tt, -40 C,
+1.62 V, 14 at ss with res and cap low, 50 at ff with res and cap high, so codes 8 to 50 in all;
+at 250 kb/s 28 at tt, 10 and 49 at the two extremes. With the kit's temperature coefficient of
+xhigh_po applied by hand (ngspice leaves it out): 54 at ss_cold, 45 at ss, -40 C, 1.98 V, 15 at
+ff_hot, 36 at ff with res and cap high. ss and tt at 85 C, 1.62 V, where the tail needed is
+highest, were not among the crossings run. At ss, 85 C, 1.62 V the C-only oscillator trims only
+at the last code, 63, with none spare, and on the RC oscillator no code trims (review runs at
+that crossing, not repeated in the project; pending tail_range and osc_rc).
 
 make mismatch (rx500 at tt, 5 fixed seeds) on 35f162c (the circuits of db57368), 2026-12-21:
 errors 0 in every sample; held differences bit 0 / bit 1 73.2 / 49.0, 51.9 / 66.8, 35.0 /
@@ -146,12 +152,14 @@ model with the circuit's tuning holds more (74.7 / 66.3 against 59.5 / 41.5 mV a
 | clk | in | 20 MHz (50 ns): every interval of the frame is whole cycles |
 | en | in | 1 runs; 0 resets srr_seq at once and turns every bias off |
 | rate | in | 0: 500 kb/s, 1: 250 kb/s |
-| f1_code0..6, f2_code0..6, tail_code0..5 | in | static trim codes (bit 0 first), set per corner and speed |
+| f1_code0..6, f2_code0..6, tail_code0..5 | in | static trim codes (bit 0 first), set per corner and speed; found again when the supply or temperature moves |
 | data, valid | out | decided bit; valid is high for one clock when data is new |
 
 f1 = 911 MHz (bit 0), f2 = 919 MHz (bit 1). Input power is the available power of the 50 ohm
-source. rate and the codes are registered at each frame start; the first frame after en rises
-or rate changes gives no valid. The first frame starts at the third rising clk edge after en.
+source. A trim holds only near the supply and temperature at which it was found, and the codes
+must be found again when either moves. rate and the codes are registered at each frame start;
+the first frame after en rises or rate changes gives no valid. The first frame starts at the
+third rising clk edge after en.
 
 ## Frame (N = 1 at 500 kb/s, N = 2 at 250 kb/s; cycles of 50 ns)
 

@@ -39,9 +39,10 @@ give the same runs.
   from the source, 29 nH shunt at rf_in, which is also the IA's DC path to VSS.
 - Bias: 10 uA into ibias (a diode-connected NMOS inside); en low sinks it.
 - Codes: f1_code and f2_code (7 bits) and tail_code (6 bits) are static, set per corner and
-  rate. The benches find them on the netlist judged (benches/trim.ctl: the bank's AC
-  resonance for f1 and f2, then the tail code whose small-signal tau is nearest 100 ns);
-  an on-chip search against a pilot tone is later work.
+  rate. A trim holds only near the supply and temperature at which it was found, and the
+  codes must be found again when either moves. The benches find them on the netlist judged
+  (benches/trim.ctl: the bank's AC resonance for f1 and f2, then the tail code whose
+  small-signal tau is nearest 100 ns); an on-chip search against a pilot tone is later work.
 
 ## Pins
 
@@ -103,7 +104,7 @@ Runs: *CI*, `.ci/run` on a clean clone of 92e210c (2026-12-21); *sweep*, `make s
 | held difference, bit 0 / bit 1 | 500 kb/s | 32.3 / 43.9 | 53.4 / 46.2 | 79.6 / 52.8 | mV | X, CI |
 | held difference, bit 0 / bit 1 | tt, -40 C, 1.98 V | | 76.3 / 55.3 | | mV | X, CI |
 | held difference, the 1 | 250 kb/s, tt | | 27.8 | | mV | X, CI |
-| input power that decodes | 500 kb/s, tt, no noise in the transistors | -90 | | -30 | dBm | X, sweep |
+| input power that decodes | 500 kb/s, tt, no noise in the transistors, both bits clear of the 3-sigma offsets | -90 | | -40 | dBm | X, sweep |
 | sensitivity, BER 1e-3 | 250 kb/s | -84.3 (ss_cold) | -84.4 | -77.3 (ff_hot) | dBm | M, model (estimate) |
 | model's held difference against the transistors' | bit 0 / bit 1 | | 1.80 / 16.66 | 5.68 / 143.5 (ff_hot) | % | M, model |
 | build-up time constant f1 / f2 | trimmed | 101.3 | 101.5 / 102.1 | 106.1 | ns | X, CI |
@@ -177,9 +178,11 @@ Tank frequency over the 128 bank codes (bank bench, tt, extracted bank).
 ![held difference against input power](held_pin.png)
 
 Held difference against the available input power (make sweep, rx500 at tt, transistors,
-no noise). Inputs from -90 to -30 dBm decode; at -25 and -20 dBm the tank passes the
-detectors' threshold within about 25 ns in both samples, on tune or 8 MHz off, and the
-difference collapses (1 error).
+no noise). Inputs from -90 to -40 dBm decode with both bits clear of the comparator's and
+detectors' offsets. At -30 dBm the sweep decodes without mismatch, but bit 0's 3.2 mV lies
+inside the comparator's offset, so a die decodes there only if its offset is small. At -25
+and -20 dBm the tank passes the detectors' threshold within about 25 ns in both samples, on
+tune or 8 MHz off, and the difference collapses (1 error).
 
 ![bit error rate against input power](ber_pin.png)
 
@@ -199,6 +202,9 @@ srr_dets (the two detectors mirrored about their shared bias).
 ## Input range
 
 Weakest input that decodes in the transistors: -90 dBm (sweep point -90, errors 0, bit 1 at
-27.7 mV, under the 30 mV row); the weakest with both bits >= 30 mV: -80 dBm. These are
-bounds of noiseless benches. With noise, the estimate is the model's sensitivity above.
-Strongest that decodes: -30 dBm (errors 0, bit 0 at 3.2 mV); -25 dBm gives 1 error.
+27.7 mV, under the 30 mV row); the weakest with both bits >= 30 mV: -80 dBm. These are bounds
+of noiseless benches. With noise, the estimate is the model's sensitivity above. Strongest
+that decodes with both bits clear of the offsets: -40 dBm (46.4 / 56.6 mV). At -30 dBm the
+sweep decodes without mismatch, but bit 0's 3.2 mV lies inside the comparator's offset (-6.28
+to +5.35 mV at 3 sigma) and the detectors' (-4.04 to +4.36 mV), so a die decodes there only
+if its offset is small. -25 dBm gives 1 error without mismatch.

@@ -168,9 +168,12 @@ named here are in the datasheet's run table or in the README's results.
   at code 6, 250 kb/s below code 0). Fix: the DAC on its own reference nb (srr_bias), a
   PTAT core less a VDD / R share, W=4 fingers, and six base fingers that follow the rate
   (see the two entries below): codes 8 to 50 at the three corners and the seven crossings
-  (bank, signoff sim, 534fbfb), 10 / 28 / 49 at 250 kb/s at x_ff_cold_hv / tt /
-  x_ff_rc_high. Still open: with 0.5 ohm of tank metal (0.08 ohm drawn) the tail needed
-  rises 40 % and the trim took code 63 at tt (bank, --at rmetal=0.5, before the retune).
+  run (bank, signoff sim, 534fbfb), 10 / 28 / 49 at 250 kb/s at x_ff_cold_hv / tt /
+  x_ff_rc_high. ss and tt at 85 C, 1.62 V, where the tail needed is highest, were not among
+  them, and on the RC oscillator no code trims at ss, 85 C, 1.62 V (see "Trim at ss, 85 C,
+  1.62 V" under Layout). Still open: with 0.5 ohm of tank metal (0.08 ohm drawn) the tail
+  needed rises 40 % and the trim took code 63 at tt (bank, --at rmetal=0.5, before the
+  retune).
 - **Reference sized on a resistor without its temperature coefficient.** The first sizing
   of the share (XRk L=15, XRi L=1000) gave codes 17 to 45 in simulation, but ngspice leaves
   out the kit's coefficient of xhigh_po (tc1 -2.47e-3/K in its model; 110.40 / 110.41 /
@@ -260,6 +263,17 @@ named here are in the datasheet's run table or in the README's results.
   strap resistors on the core's fastest nodes. Fix: the receiver's benches take srr_osc's
   C-only extraction (tank metal 0.08 ohm differential by calculation); srr_osc.toml keeps the
   RC extraction for the cell's own row (pending: osc_rc).
+- **Trim at ss, 85 C, 1.62 V (open: tail_range, osc_rc).** The tail range was judged at the
+  three corners and the seven crossings of make crossings, which leave out ss and tt at
+  85 C, 1.62 V, the hot, low-supply points where the first tail range had run out of codes.
+  Review runs at ss, 85 C, 1.62 V, res and cap high, 500 kb/s, pattern 1 0 1 at -60 dBm
+  (not repeated in the project) found the tail out of codes there. With srr_osc's RC
+  extraction tail code 63 leaves the small-signal tau at f1 well above 150 ns, neither hold
+  node moves in the bit-0 frame, and the bit is decoded wrong. With the C-only extraction
+  that the receiver's benches take, the trim takes code 63 with none spare and the pattern
+  decodes. Cause: the tail needed is highest there, and the RC extraction adds the PMOS gate
+  poly's loss (about 2.2 points of excess gain, see "Extracted oscillator core has less
+  gain"). Not mended. Codes 8 to 50 hold only for the points run.
 - **Detectors at hot with low supply (open: det_hot_low).** At ff, 85 C, 1.62 V the det
   bench's detectors never discharged (crossings run). The bench takes the tank's drive from
   the supply (ss_cold's 0.25 V and 0.95 V there), so this is the detectors' threshold with a

@@ -1,10 +1,13 @@
 # Input-power sweep
 
-The receiver decodes pattern 1 0 1 at 500 kb/s without error from -90 to -30 dBm available at
-tt, 27 C, 1.8 V (transistors, d_cosim sequencer), and fails from -25 dBm up: bit 1 comes out
-as 0 with a held difference of the wrong sign. The held difference stays at or above the
-held_difference row's 30 mV from -80 to -40 dBm; it is 27.71 mV for bit 1 at -90 dBm and
-3.17 mV for bit 0 at -30 dBm.
+The receiver without mismatch decodes pattern 1 0 1 at 500 kb/s without error from -90 to
+-30 dBm available at tt, 27 C, 1.8 V (transistors, d_cosim sequencer), and fails from -25 dBm
+up: bit 1 comes out as 0 with a held difference of the wrong sign. The held difference stays
+at or above the held_difference row's 30 mV from -80 to -40 dBm. It is 27.71 mV for bit 1 at
+-90 dBm and 3.17 mV for bit 0 at -30 dBm. That 3.17 mV lies inside the comparator's offset
+(-6.28 to +5.35 mV at 3 sigma, CI run of 92e210c), so a die decodes at -30 dBm only if its
+offset is small. The strongest point with both bits clear of the offsets is -40 dBm
+(46.43 / 56.63 mV).
 
 Run: make sweep on de4a1e7, 2026-12-21 (-80 to -20 dBm in 10 dB steps), and the points
 -90 and -25 dBm by their targets (make build/sweep/p-90.rc build/sweep/p-25.rc) on bac6b71,
