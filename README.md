@@ -156,10 +156,8 @@ model with the circuit's tuning holds more (74.7 / 66.3 against 59.5 / 41.5 mV a
 | data, valid | out | decided bit; valid is high for one clock when data is new |
 
 f1 = 911 MHz (bit 0), f2 = 919 MHz (bit 1). Input power is the available power of the 50 ohm
-source. A trim holds only near the supply and temperature at which it was found, and the codes
-must be found again when either moves. rate and the codes are registered at each frame start;
-the first frame after en rises or rate changes gives no valid. The first frame starts at the
-third rising clk edge after en.
+source. rate and the codes are registered at each frame start; the first frame after en rises
+or rate changes gives no valid. The first frame starts at the third rising clk edge after en.
 
 ## Frame (N = 1 at 500 kb/s, N = 2 at 250 kb/s; cycles of 50 ns)
 
